@@ -1,0 +1,71 @@
+* balun_core: cascoded common-gate/common-source balun and cascode output pair
+.subckt balun_core RFIN DP DN BALP BALN VBCG VBCS VBCAS VBOUT VBTAIL VBSRC VDD VSS
+
+* input
+* 20 pF dc block, bottom plate on rfin so that its substrate capacitance sits on the 50 ohm side
+xcin in RFIN cap_cmim w=115.5u l=115.5u
+* 1 kohm keeps the input resistive below the band, |s11| near 0.9 at 10 MHz
+xrsh RFIN VSS VSS rppd w=1u l=3.6u
+* 3 mA sink, 0.6 um for output resistance, vdsat 0.33 V under 0.59 V at in
+xmsrc in VBSRC VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
+
+* common-gate path
+* gm + gmb near 20 mS at 3.35 mA sets the 50 ohm match
+xmcg cgd VBCG in VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xmcgc BALP VBCAS cgd VSS sg13_hv_nmos w=100u l=0.45u ng=20
+* 300 ohm, pole near 0.9 GHz with the output pair's gate, tilts against the transformer
+xrlp VDD BALP VSS rppd w=4u l=4.36u
+
+* common-source path
+* 2 pF, seven times the gate of mcs, divider k = 0.88
+xcs in gcs cap_cmim w=36.5u l=36.5u
+xrcs gcs VBCS VSS rppd w=0.5u l=19u
+* gm 23 mS at 3.9 mA meets gm(mcs) k = (1 + eta) gm(mcg) with eta 0.17 at 0.59 V
+xmcs csd gcs VSS VSS sg13_hv_nmos w=240u l=0.45u ng=48
+xmcsc BALN VBCAS csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
+xrln VDD BALN VSS rppd w=4u l=4.36u
+
+* coupling to the output pair
+* 6 pF, 0.9 of the balun swing reaches the gates
+xccp BALP GP cap_cmim w=63.2u l=63.2u
+xccn BALN GN cap_cmim w=63.2u l=63.2u
+* common-mode damping, 2 kohm from each gate to the decoupled vbout
+xrdp GP VBOUT VSS rppd w=1u l=7.44u
+xrdn GN VBOUT VSS rppd w=1u l=7.44u
+
+* output pair
+* 17 mA a side, gm near 60 mS
+xmop sp GP tail VSS sg13_hv_nmos w=400u l=0.45u ng=40
+xmon sn GN tail VSS sg13_hv_nmos w=400u l=0.45u ng=40
+* l 0.6 um for 3.3 V gate to drain, wide for 0.42 V vdsat at the trough
+xmopc DP VBCAS sp VSS sg13_hv_nmos w=600u l=0.6u ng=60
+xmonc DN VBCAS sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
+* 34 mA tail, vdsat 0.41 V under 0.53 V
+xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120
+
+* stability network
+* 2 kohm and 30 fF from drain to gate, acts above the band centre
+xrfp DP fbp VSS rppd w=1u l=7.44u
+xcfp fbp GP cap_cmim w=4.47u l=4.47u
+xrfn DN fbn VSS rppd w=1u l=7.44u
+xcfn fbn GN cap_cmim w=4.47u l=4.47u
+
+* bias decoupling, 2.4 pF a line
+xdcg VBCG VSS cap_cmim w=40u l=40u
+xdcs VBCS VSS cap_cmim w=40u l=40u
+xdsrc VBSRC VSS cap_cmim w=40u l=40u
+xdcas VBCAS VSS cap_cmim w=40u l=40u
+xdout VBOUT VSS cap_cmim w=40u l=40u
+xdtail VBTAIL VSS cap_cmim w=40u l=40u
+
+* estimated wire capacitance, schematic only, removed once the core is extracted
+cwin in VSS 20f
+cwgcs gcs VSS 10f
+cwbalp BALP VSS 20f
+cwbaln BALN VSS 20f
+cwgp GP VSS 15f
+cwgn GN VSS 15f
+cwdp DP VSS 30f
+cwdn DN VSS 30f
+cwtail tail VSS 20f
+.ends balun_core
