@@ -16,7 +16,7 @@ xms VBSRC VBSRC VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * common-source gate, 75 uA in a 6 um replica of mcs
 xmp3 VBCS pm VDD VDD sg13_hv_pmos w=6u l=1u ng=3
-xmc VBCS VBCS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+xmc VBCS VBCS VSS VSS sg13_hv_nmos w=4.6u l=0.45u ng=1
 
 * common-gate replica, one finger of mcg at 100 uA over 5 kohm puts its source at 0.5 V
 xmp4 VBCG pm VDD VDD sg13_hv_pmos w=8u l=1u ng=4

@@ -13,16 +13,18 @@ xmsrc in VBSRC VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
 * gm + gmb near 20 mS at 3.35 mA sets the 50 ohm match
 xmcg cgd VBCG in VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xmcgc BALP VBCAS cgd VSS sg13_hv_nmos w=100u l=0.45u ng=20
+* 80 fF equalises the cascode-node pole with the larger mcs drain
+xceq cgd VSS cap_cmim w=7.3u l=7.3u
 * 300 ohm, pole near 0.9 GHz with the output pair's gate, tilts against the transformer
 xrlp VDD BALP VSS rppd w=4u l=4.36u
 
 * common-source path
-* 2 pF, seven times the gate of mcs, divider k = 0.88
-xcs in gcs cap_cmim w=36.5u l=36.5u
+* 3 pF, 5.7 times the gate of mcs with its miller part, divider k = 0.85
+xcs in gcs cap_cmim w=44.7u l=44.7u
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm 23 mS at 3.9 mA meets gm(mcs) k = (1 + eta) gm(mcg) with eta 0.17 at 0.59 V
 xmcs csd gcs VSS VSS sg13_hv_nmos w=240u l=0.45u ng=48
-xmcsc BALN VBCAS csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
+xmcsc BALN VBCG csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 xrln VDD BALN VSS rppd w=4u l=4.36u
 
 * coupling to the output pair
