@@ -36,9 +36,9 @@ xrdp GP VBOUT VSS rppd w=1u l=7.44u
 xrdn GN VBOUT VSS rppd w=1u l=7.44u
 
 * output pair
-* 17 mA a side, gm near 60 mS
-xmop sp GP tail VSS sg13_hv_nmos w=400u l=0.45u ng=40
-xmon sn GN tail VSS sg13_hv_nmos w=400u l=0.45u ng=40
+* 17 mA a side, gm near 50 mS, 300 um keeps the gate near 0.4 pF for the balun's bandwidth
+xmop sp GP tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
+xmon sn GN tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
 * l 0.6 um for 3.3 V gate to drain, wide for 0.42 V vdsat at the trough
 xmopc DP VBCAS sp VSS sg13_hv_nmos w=600u l=0.6u ng=60
 xmonc DN VBCAS sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
@@ -46,11 +46,11 @@ xmonc DN VBCAS sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
 xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120
 
 * stability network
-* 2 kohm and 30 fF from drain to gate, acts above the band centre
-xrfp DP fbp VSS rppd w=1u l=7.44u
-xcfp fbp GP cap_cmim w=4.47u l=4.47u
-xrfn DN fbn VSS rppd w=1u l=7.44u
-xcfn fbn GN cap_cmim w=4.47u l=4.47u
+* 5 kohm and 15 fF from drain to gate, acts above the band
+xrfp DP fbp VSS rppd w=1u l=19u
+xcfp fbp GP cap_cmim w=3.16u l=3.16u
+xrfn DN fbn VSS rppd w=1u l=19u
+xcfn fbn GN cap_cmim w=3.16u l=3.16u
 
 * bias decoupling, 2.4 pF a line
 xdcg VBCG VSS cap_cmim w=40u l=40u

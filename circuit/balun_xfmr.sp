@@ -1,19 +1,19 @@
 * balun_xfmr: lumped output transformer, winding q 10 at 1.9 GHz, coupling 0.75
-* 26 nH centre-tapped primary and 17 nH secondary, about 1.24 to 1 in turns. The drains
-* (about 0.45 pF each) tune the primary near 2.1 GHz, and the large primary keeps 43 ohm
-* of transimpedance at 0.7 GHz where the gain binds.
+* 42 nH centre-tapped primary and 28 nH secondary, about 1.22 to 1 in turns. The drains
+* (about 0.45 pF each) tune the primary near 1.7 GHz, and the large primary keeps the
+* transimpedance at 0.7 GHz, where the gain binds, near 70 ohm.
 .subckt balun_xfmr DP DN CT OUTP OUTN VSS
 
 * primary halves, 0.5 coupling between them
-* 26 nH = 2 lh (1 + 0.5), so lh = 8.67 nH
-lpa DP pa 8.67n
-rpa pa CT 10.35
-lpb CT pb 8.67n
-rpb pb DN 10.35
+* 42 nH = 2 lh (1 + 0.5), so lh = 14 nH
+lpa DP pa 14n
+rpa pa CT 16.7
+lpb CT pb 14n
+rpb pb DN 16.7
 
 * secondary, r = 2 pi 1.9 GHz l / 10
-ls OUTP sa 17n
-rs sa OUTN 20.3
+ls OUTP sa 28n
+rs sa OUTN 33.4
 
 * each half couples 0.65 so the whole primary couples 0.75
 kab lpa lpb 0.5
