@@ -1,0 +1,94 @@
+# rapp am-am curve, smoothness 2, small-signal gain 12 db
+proc rapp_gain {pav} {
+    set linear [expr {sqrt(2.0 * 100.0 * 1e-3 * 10.0 ** (($pav + 12.0) / 10.0))}]
+    return [expr {12.0 - 5.0 * log10(1.0 + ($linear / 0.5) ** 4)}]
+}
+
+check "compression of a rapp curve" {
+    set gains {}
+    for {set step 0} {$step < 14} {incr step} {
+        lappend gains [rapp_gain [expr {-20.0 + $step}]]
+    }
+    set values [figures [compression_run rapp $gains {steps 14}]]
+
+    set target [expr {[rapp_gain -20.0] - 1.0}]
+    set low -20.0
+    set high -6.0
+    while {$high - $low > 1e-6} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[rapp_gain $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expect_near $values gain_ss_db [rapp_gain -20.0] 0.01
+    expect_near $values ip1db_dbm $low 0.1
+    expect_near $values op1db_dbm [expr {$low + $target}] 0.1
+
+    set crossing 0
+    while {[lindex $gains $crossing] > $target} {
+        incr crossing
+    }
+    set before [expr {$crossing - 1}]
+    set fraction [expr {([lindex $gains $before] - $target) / ([lindex $gains $before] - [lindex $gains $crossing])}]
+    set pae_before [expected_pae $gains $before]
+    set pae [expr {$pae_before + $fraction * ([expected_pae $gains $crossing] - $pae_before)}]
+    expect_near $values pae_pct $pae 0.02
+    expect_near $values ip1db_dbm [expr {-20.0 + $before + $fraction}] 0.01
+}
+
+check "compression reports a dip that recovers" {
+    set values [figures [compression_run dip {12 12 11.8 10.6 11.9 12 11.5 10.5 9.5 8.5}]]
+    expect_near $values gain_ss_db 12.0 0.01
+    expect_near $values ip1db_dbm -17.3333 0.01
+    expect_near $values op1db_dbm -6.3333 0.01
+}
+
+check "compression skips a dip short of 1 dB" {
+    set gains {12 11.5 11.2 11.6 12 11.5 10.8 10 9 8}
+    set values [figures [compression_run shallow $gains]]
+    set fraction [expr {0.5 / 0.7}]
+    expect_near $values ip1db_dbm [expr {-15.0 + $fraction}] 0.01
+    expect_near $values op1db_dbm [expr {-4.0 + $fraction}] 0.01
+    set pae [expr {[expected_pae $gains 5] + $fraction * ([expected_pae $gains 6] - [expected_pae $gains 5])}]
+    expect_near $values pae_pct $pae 0.02
+}
+
+check "compression refers to the first step, not the gain peak" {
+    set values [figures [compression_run expansion {12 12.5 12.8 12.2 11.4 10.6 9.8 9 8 7}]]
+    expect_near $values gain_ss_db 12.0 0.01
+    expect_near $values ip1db_dbm -15.5 0.01
+    expect_near $values op1db_dbm -4.5 0.01
+}
+
+check "compression without a 1 dB fall fails" {
+    expect_failure [compression_run flat {12 11.8 11.5 11.2 11.1 11.05 11.2 11.3 11.1 11.01}] {never falls}
+}
+
+check "compression past the end of the data fails" {
+    expect_failure [compression_run short {12 11.5 11 10.5 10} {steps 6}] {outside the data}
+}
+
+check "compression before the start of the data fails" {
+    expect_failure [compression_run early {12 11.5 11 10.5 10} {t0 -3.5e-9 steps 5}] {outside the data}
+}
+
+check "compression without a supply column fails" {
+    expect_failure [compression_run no_pdc {12 11 10} {steps 3} pdc] {no column 'pdc'}
+}
+
+check "compression with no supply power fails" {
+    set supply_base -4e-3
+    set result [compression_run no_supply {12 11.5 11 10.5 10 9.5 9 8.5 8 7.5}]
+    set supply_base 4e-3
+    expect_failure $result {supply power .* not positive}
+}
+
+check "compression with a window longer than a step fails" {
+    expect_failure [compression_run long_window {12 11 10} {steps 3 cycles 9}] {do not fit}
+}
+
+check "compression with a fractional step count fails" {
+    expect_failure [compression_run fraction {12 11 10} {steps 2.5}] {whole number}
+}

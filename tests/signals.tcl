@@ -1,0 +1,123 @@
+# compression bench
+
+set compression_defaults {
+    freq 2e9 t0 1e-9 tstep 4e-9 steps 10 pin0 -20 pstep 1 rload 100 cycles 4
+}
+
+proc available_watts {step} {
+    global compression
+    return [expr {1e-3 * 10.0 ** (([dict get $compression pin0] + $step * [dict get $compression pstep]) / 10.0)}]
+}
+
+set supply_base 4e-3
+
+proc supply_watts {step} {
+    global supply_base
+    return [expr {$supply_base + 0.3e-3 * $step}]
+}
+
+# the source delivers 0.8 of its available power with the current 0.4 rad late
+proc compression_signal {t} {
+    global compression amplitudes pi
+    dict with compression {}
+    set step [expr {int(floor(($t - $t0) / $tstep))}]
+    if {$step < 0} {
+        return {0.05 0.0 0.0 1e-3}
+    }
+    set step [expr {min($step, [llength $amplitudes] - 1)}]
+    set phase [expr {2.0 * $pi * $freq * ($t - $t0)}]
+    set settling [expr {$t - $t0 - $step * $tstep < $tstep - $cycles / $freq}]
+
+    set amplitude [expr {[lindex $amplitudes $step] * ($settling ? 1.5 : 1.0)}]
+    set vout [expr {0.05 + $amplitude * (sin($phase) + 0.1 * sin(3.0 * $phase))
+        + ($settling ? 0.5 * $amplitude * sin(2.0 * $phase) : 0.0)}]
+    set vin_amplitude [expr {sqrt(100.0 * [available_watts $step]) * ($settling ? 1.2 : 1.0)}]
+    set iin_amplitude [expr {0.8 * $vin_amplitude / (50.0 * cos(0.4))}]
+    set vin [expr {$vin_amplitude * sin($phase + 0.3)}]
+    set iin [expr {$iin_amplitude * sin($phase + 0.3 - 0.4)}]
+    set pdc [expr {[supply_watts $step] * ($settling ? 1.3 : 1.0) * (1.0 + 0.5 * sin(2.0 * $phase))}]
+    return [list $vout $vin $iin $pdc]
+}
+
+proc compression_run {name gains {overrides {}} {dropped {}}} {
+    global compression compression_defaults amplitudes
+    set compression [dict merge $compression_defaults $overrides]
+    dict with compression {}
+    set amplitudes {}
+    for {set step 0} {$step < [llength $gains]} {incr step} {
+        set pout [expr {[available_watts $step] * 10.0 ** ([lindex $gains $step] / 10.0)}]
+        lappend amplitudes [expr {sqrt(2.0 * $rload * $pout)}]
+    }
+    set stop [expr {$t0 + [llength $gains] * $tstep}]
+    set times [time_grid 0.0 $stop [expr {0.01 / $freq}] [llength $gains]]
+    set names {time vout vin iin pdc}
+    set keep [lsearch -all -not -exact [lrange $names 1 end] $dropped]
+    set signal [list apply {{keep t} {
+        set values [compression_signal $t]
+        return [lmap index $keep {lindex $values $index}]
+    }} $keep]
+    set names [linsert [lmap index $keep {lindex $names $index+1}] 0 time]
+    set data [write_table [scratch_file $name.dat] $names $times $signal]
+    set sidecar [write_sidecar [scratch_file $name.txt] $compression]
+    return [run_script compression $data $sidecar]
+}
+
+proc expected_pae {gains step} {
+    set pout [expr {[available_watts $step] * 10.0 ** ([lindex $gains $step] / 10.0)}]
+    return [expr {100.0 * ($pout - 0.8 * [available_watts $step]) / [supply_watts $step]}]
+}
+
+# burst bench
+
+set burst_defaults {freq 2.4e9 tend 12e-9 from 10e-9 to 100e-9 cycles 6}
+
+# the burst runs at twice its final amplitude until the reference window
+proc burst_signal {shape t} {
+    global burst pi
+    dict with burst {}
+    set omega [expr {2.0 * $pi * $freq}]
+    if {$t <= $tend} {
+        set amplitude [expr {$t < $tend - $cycles / $freq ? 1.6 : 0.8}]
+        return [list [expr {0.05 + $amplitude * (cos($omega * $t + 0.4) + 0.25 * cos(3.0 * $omega * $t))}]]
+    }
+    set ring [expr {2.0 * $pi * 3.1e9}]
+    switch $shape {
+        early {
+            set start [expr {$t - $tend - $from}]
+            return [list [expr {-0.024 * exp(-$start / 3e-9) * cos($ring * $start)}]]
+        }
+        late {
+            set end [expr {$t - $tend - $to}]
+            return [list [expr {0.024 * exp($end / 3e-9) * cos($ring * $end)}]]
+        }
+    }
+}
+
+proc burst_run {name shape {overrides {}} {stop 114e-9}} {
+    global burst burst_defaults
+    set burst [dict merge $burst_defaults $overrides]
+    set times [time_grid 0.0 $stop 2e-12 3]
+    set data [write_table [scratch_file $name.dat] {time vout} $times [list burst_signal $shape]]
+    set sidecar [write_sidecar [scratch_file $name.txt] $burst]
+    return [run_script burst $data $sidecar]
+}
+
+# tone bench
+
+set tone_defaults {freq 1e9 from 3.3e-9 to 10.75e-9 pav -10 rload 100}
+
+# the amplitude switches at a zero crossing, so the waveform stays continuous
+proc tone_signal {switch t} {
+    global pi
+    set amplitude [expr {$t < $switch ? 0.2 : 0.5}]
+    set phase [expr {2.0 * $pi * 1e9 * ($t - $switch)}]
+    return [list [expr {0.1 + $amplitude * (sin($phase) + 0.3 * sin(2.0 * $phase))}]]
+}
+
+proc tone_run {name switch {overrides {}} {stop 12e-9}} {
+    global tone_defaults
+    set sidecar [write_sidecar [scratch_file $name.txt] [dict merge $tone_defaults $overrides]]
+    set times [time_grid 0.0 $stop 10e-12 5]
+    set data [write_table [scratch_file $name.dat] {time vout} $times [list tone_signal $switch]]
+    return [run_script tone $data $sidecar]
+}
