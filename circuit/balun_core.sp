@@ -6,11 +6,11 @@
 xcin in RFIN cap_cmim w=115.5u l=115.5u
 * 1 kohm keeps the input resistive below the band, |s11| near 0.9 at 10 MHz
 xrsh RFIN VSS VSS rppd w=1u l=3.6u
-* 3 mA sink, 0.6 um for output resistance, vdsat 0.33 V under 0.59 V at in
+* 2.9 mA sink, 0.6 um for output resistance, vdsat 0.31 V under 0.51 V at in
 xmsrc in VBSRC VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
 
 * common-gate path
-* gm + gmb near 20 mS at 3.35 mA sets the 50 ohm match
+* gm + gmb of 18.6 mS at 2.9 mA sets the 50 ohm match with rsh
 xmcg cgd VBCG in VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xmcgc BALP VBCAS cgd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 * 80 fF equalises the cascode-node pole with the larger mcs drain
@@ -22,7 +22,7 @@ xrlp VDD BALP VSS rppd w=4u l=4.36u
 * 3 pF, 5.7 times the gate of mcs with its miller part, divider k = 0.85
 xcs in gcs cap_cmim w=44.7u l=44.7u
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
-* gm 23 mS at 3.9 mA meets gm(mcs) k = (1 + eta) gm(mcg) with eta 0.17 at 0.59 V
+* gm 21 mS at 3.5 mA, for gm(mcs) k = (1 + eta) gm(mcg) = 21.8 mS with eta 0.18 at 0.51 V and k 0.85
 xmcs csd gcs VSS VSS sg13_hv_nmos w=240u l=0.45u ng=48
 xmcsc BALN VBCG csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 xrln VDD BALN VSS rppd w=4u l=4.36u
@@ -42,7 +42,7 @@ xmon sn GN tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
 * l 0.6 um for 3.3 V gate to drain, wide for 0.42 V vdsat at the trough
 xmopc DP VBCAS sp VSS sg13_hv_nmos w=600u l=0.6u ng=60
 xmonc DN VBCAS sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
-* 34 mA tail, vdsat 0.41 V under 0.53 V
+* 34 mA tail, vdsat 0.41 V under 0.52 V
 xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120
 
 * stability network

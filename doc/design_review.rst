@@ -35,7 +35,7 @@ The plan was reviewed before any circuit existed, by hand calculation from the p
    * - 5
      - With VBCAS from replicas, ff_cold at 3.6 V driven past compression put 3.3 to 3.6 V from gate to drain on the output cascodes.
      - high
-     - VBCAS is a resistor drop below VDD, so it follows the supply. Output cascodes are drawn at L = 0.6 um.
+     - VBCAS is a resistor drop below VDD, so it follows the supply. Output cascodes are drawn at L = 0.6 um. Still open: the compression sweep ends 7 to 8 dB past compression because the gain is lower than budgeted, and there Vgd reaches 5.4 V at ff_cold. It stands in the pending list.
      - compression bench at ff_cold, which prints the largest Vgd and Vds of MOPC and MONC
    * - 6
      - The input node carries 0.55 to 0.75 pF, and a 10 pF DC block alone limits S11 at 0.7 GHz.
@@ -65,5 +65,5 @@ The plan was reviewed before any circuit existed, by hand calculation from the p
    * - R1
      - At the worst corner the gain at 1.9 GHz leaves the input near -3 dBm at the compression point, which needs more signal current than a 2.2 mA common-gate device can carry, so the balun compresses before the output stage.
      - high
-     - See the compression results. The balun runs at 2.9 to 3.4 mA and the common-source path at 3.5 to 4 mA.
-     - compression bench at every corner
+     - The case holds. At the compression point of 7.5 dBm (tt) the input is near -7.5 dBm, and its peak current of 2.7 mA reaches the 2.9 mA bias of MCG. Raising MCG to 4.5 mA moved the point by only 0.3 dB, because the common-source path compresses at nearly the same level. The gain at 1.9 GHz is held to 18 dB at every corner by a row of the project's own configuration, which is missed (16.1 dB at tt) and pending.
+     - compression bench and the gain_1g9 row of the sparam bench at every corner
