@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/balun_driver.toml
 CORNER ?= tt
 
-.PHONY: check test signoff sim bench pending clean
+.PHONY: check test signoff sim bench crossings pending clean
 
 check: test signoff pending
 
@@ -19,6 +19,15 @@ bench:
 sim:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) sparam --corner tt
+
+# once, outside CI: the crossings of the ranges, no mismatch
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
+crossings:
+	for corner in $(CROSSINGS); do \
+	  for bench in sparam balance; do \
+	    $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 pending:
 	@echo "signoff/pending:"
