@@ -25,7 +25,7 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
 crossings:
 	for corner in $(CROSSINGS); do \
 	  for bench in sparam balance; do \
-	    $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
 

@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The four corners of the specification leave out some combinations that its ranges allow. The shortest testbenches of the driver (sparam and balance) were run once at the crossings below, on the schematic with no mismatch, by `make crossings`, which uses signoff/crossings.toml. That configuration repeats the specification's limits for these rows. It is not part of CI.
+The four corners of the specification leave out some combinations that its ranges allow. The shortest testbenches of the driver (sparam and balance) were run once at the crossings below, on the schematic with no mismatch, by `make crossings`, which uses benches/crossings.toml. That configuration repeats the specification's limits for these rows. It is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -42,4 +42,4 @@ The four corners of the specification leave out some combinations that its range
      - 0.75
      - 3.1
 
-Two crossings miss the amplitude balance with no mismatch at all, both hot with best-case passives. At 85 C the common-source device loses more gm than the common-gate device, whose input conductance is held by the match, and the smaller MIM capacitance at bcs lowers the divider into MCS. The gain at ss_hot with best-case passives misses by 0.5 dB, as it does at ss_hot. These cases stay in signoff/crossings.toml as rows and on the pending list until the balun is mended.
+Two crossings miss the amplitude balance with no mismatch at all, both hot with best-case passives, and the gain at ss_hot with best-case passives misses by 0.5 dB, as it does at ss_hot. Their cause has not been analysed yet. The cases stay as rows in benches/crossings.toml and on the pending list until the balun is mended.
