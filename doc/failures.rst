@@ -58,3 +58,24 @@ Output compression (open)
 -------------------------
 
 The output 1 dB compression point is 7.5 dBm at tt and 5.3 dBm at ss_hot. At the compression point the input is near -7.5 dBm, and the peak signal current into the input, about 2.7 mA, reaches the 2.9 mA bias of MCG. The common-source path is driven as hard. A first attempt raised MCG and MSRC to 4.5 mA with MCG narrowed to 100 um to keep the match. It moved the compression point only 0.3 dB at tt (7.8 dBm), because MCS compresses at nearly the same level, and it cost 6 mW, so it was not kept.
+
+Amplitude balance (open)
+------------------------
+
+With no mismatch the balun outputs differ by up to 0.91 dB (tt), and the error falls across the band, from +0.9 dB at 0.7 GHz to +0.3 dB at 2.2 GHz at tt and from +0.4 to -0.6 dB at ss_cold. The 20 mismatch samples then reach 1.33 dB at ff_cold. Attempts, each run with the balance testbench's circuit at the four corners with no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - signed error from 0.7 to 2.2 GHz
+   * - 1
+     - 80 fF pole-equalising capacitor, MCS at 3.5 mA (the circuit as it stands)
+     - +0.91 to +0.29 dB at tt, +0.36 to -0.57 dB at ss_cold
+   * - 2
+     - MCS narrowed to 180 um with no equalising capacitor
+     - flat across the band but +2.1 to +2.2 dB at tt, because MCS sits 0.1 V above saturation and loses gm
+   * - 3
+     - 40 fF equalising capacitor and 4.1 mA in MCS
+     - +0.68 to 0.00 dB at tt, -0.10 to -1.20 dB at ss_cold

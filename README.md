@@ -55,7 +55,7 @@ CPU time of one run at tt, ngspice on one thread: sparam 2.6 s, balance 2.2 s a 
 
 ## Use
 
-`make sim` simulates the driver at tt and prints its main figures (the function and sparam testbenches). `make check` runs the tests of the measurement code, then `signoff run signoff/balun_driver.toml`, then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner.
+`make sim` simulates the driver at tt and prints its main figures (the function and sparam testbenches). `make check` runs the tests of the measurement code, then `signoff run signoff/balun_driver.toml`, then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner, and `make crossings` runs the sparam and balance testbenches once at the crossings of the ranges that the four corners leave out (results in doc/crossings.rst).
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
