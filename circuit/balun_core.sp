@@ -12,6 +12,7 @@ xmsrc in VBSRC VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
 * common-gate path
 * gm + gmb of 18.6 mS at 2.9 mA sets the 50 ohm match with rsh
 xmcg cgd VBCG in VSS sg13_hv_nmos w=150u l=0.45u ng=30
+* 100 um cascode, 0.35 V vdsat
 xmcgc BALP VBCAS cgd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 * 80 fF equalises the cascode-node pole with the larger mcs drain
 xceq cgd VSS cap_cmim w=7.3u l=7.3u
@@ -21,10 +22,13 @@ xrlp VDD BALP VSS rppd w=4u l=4.36u
 * common-source path
 * 3 pF, 5.7 times the gate of mcs with its miller part, divider k = 0.85
 xcs in gcs cap_cmim w=44.7u l=44.7u
+* 10 kohm gate feed, corner near 5 MHz with cs
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm 21 mS at 3.5 mA, for gm(mcs) k = (1 + eta) gm(mcg) = 21.8 mS with eta 0.18 at 0.51 V and k 0.85
 xmcs csd gcs VSS VSS sg13_hv_nmos w=240u l=0.45u ng=48
+* cascode on vbcg holds the mcs drain near its replica's voltage
 xmcsc BALN VBCG csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
+* same 300 ohm as rlp, so the two load poles match
 xrln VDD BALN VSS rppd w=4u l=4.36u
 
 * coupling to the output pair

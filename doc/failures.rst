@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the schematic was designed, with its cause and the fix. Figures are from ngspice on the schematic at the corner named.
+Each entry is a failure met while the schematic was designed, with its cause and the fix. Figures are from ngspice on the schematic at the corner named. Gain, match, balance and operating points were measured with short decks of the same analyses as the sparam and balance testbenches, run outside signoff, and the compression figures with the compression testbench through `signoff sim`.
 
 Common-gate path lost behind undecoupled bias lines
 ---------------------------------------------------
