@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, by hand calculation from the p
    * - 9
      - The model bench and the faults repeat the slow transients at every corner, so CI would take far longer than planned.
      - medium
-     - The fault is aimed at the short sparam bench. CPU time of each bench is recorded in the README.
+     - The planted fault is aimed at the function testbench, about 10 s a corner. CPU time of each testbench is recorded in the README.
      - CI log
    * - 10
      - Arithmetic slips in the gain and efficiency budgets.
