@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by hand calculation from the process specification and the kit's model cards. A second reading of the plan added one case (R1 below). Each finding below gives the case that failed, its severity, what was changed, and the bench or run that now covers it. Figures quoted as results come from the schematic at the corner named, in the runs listed in the README.
+The plan was reviewed before any circuit existed, by hand calculation from the process specification and the kit's model cards. A second reading of the plan added one case (R1 below). Each finding below gives the case that failed, its severity, what was changed, and the bench or run that now covers it. Figures quoted as results come from the schematic at the corner named, from the `make signoff` run listed in the README or, where a sizing figure is quoted (eta, k, bias currents), from the short ngspice decks described in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
