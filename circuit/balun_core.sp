@@ -1,8 +1,23 @@
 .subckt balun_core RFIN DP DN BALP BALN VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC VDD VSS
 
 * input
-* 20 pF dc block, bottom plate on rfin so that its substrate capacitance sits on the 50 ohm side
-xcin in RFIN cap_cmim w=115.5u l=115.5u
+* mim units are at most 30 um square, the largest the layout generator draws
+* 20.6 pF dc block in 30 um units, bottom plates on rfin so that their substrate capacitance sits on the 50 ohm side
+xcin1 in RFIN cap_cmim w=30u l=30u
+xcin2 in RFIN cap_cmim w=30u l=30u
+xcin3 in RFIN cap_cmim w=30u l=30u
+xcin4 in RFIN cap_cmim w=30u l=30u
+xcin5 in RFIN cap_cmim w=30u l=30u
+xcin6 in RFIN cap_cmim w=30u l=30u
+xcin7 in RFIN cap_cmim w=30u l=30u
+xcin8 in RFIN cap_cmim w=30u l=30u
+xcin9 in RFIN cap_cmim w=30u l=30u
+xcin10 in RFIN cap_cmim w=30u l=30u
+xcin11 in RFIN cap_cmim w=30u l=30u
+xcin12 in RFIN cap_cmim w=30u l=30u
+xcin13 in RFIN cap_cmim w=30u l=30u
+xcin14 in RFIN cap_cmim w=30u l=30u
+xcin15 in RFIN cap_cmim w=30u l=30u
 * 1 kohm keeps the input resistive below the band
 xrsh RFIN VSS VSS rppd w=1u l=3.6u
 * 3.9 mA sink, wide for 0.3 V vdsat under the 0.53 V input node
@@ -18,8 +33,9 @@ xceq cgd VSS cap_cmim w=7.3u l=7.3u
 xrlp VDD BALP VSS rppd w=4u l=3.6u
 
 * common-source path
-* 3 pF, k = cs/(cs + cin) near 0.87
-xcs in gcs cap_cmim w=44.7u l=44.7u
+* 2.75 pF, k = cs/(cs + cin) near 0.86
+xcs1 in gcs cap_cmim w=30u l=30u
+xcs2 in gcs cap_cmim w=30u l=30u
 * 10 kohm gate feed, corner near 5 MHz with cs
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm k matches (1 + eta) gm of mcg
@@ -28,9 +44,15 @@ xmcsc BALN VBCSC csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 xrln VDD BALN VSS rppd w=4u l=3.6u
 
 * coupling to the output pair
-* 6 pF, 0.9 of the balun swing reaches the gates
-xccp BALP GP cap_cmim w=63.2u l=63.2u
-xccn BALN GN cap_cmim w=63.2u l=63.2u
+* 5.5 pF a side
+xccp1 BALP GP cap_cmim w=30u l=30u
+xccp2 BALP GP cap_cmim w=30u l=30u
+xccp3 BALP GP cap_cmim w=30u l=30u
+xccp4 BALP GP cap_cmim w=30u l=30u
+xccn1 BALN GN cap_cmim w=30u l=30u
+xccn2 BALN GN cap_cmim w=30u l=30u
+xccn3 BALN GN cap_cmim w=30u l=30u
+xccn4 BALN GN cap_cmim w=30u l=30u
 * common-mode damping, 2 kohm from each gate to the decoupled vbout
 xrdp GP VBOUT VSS rppd w=1u l=7.44u
 xrdn GN VBOUT VSS rppd w=1u l=7.44u
@@ -55,15 +77,23 @@ xcfp fbp GP cap_cmim w=2u l=2u
 xrfn DN fbn VSS rppd w=1u l=19u
 xcfn fbn GN cap_cmim w=2u l=2u
 
-* bias decoupling, 2.4 pF a line
-xdcg VBCG VSS cap_cmim w=40u l=40u
-xdcs VBCS VSS cap_cmim w=40u l=40u
-xdsrc VBSRC VSS cap_cmim w=40u l=40u
-xdcas VBCAS VSS cap_cmim w=40u l=40u
-xdcsc VBCSC VSS cap_cmim w=40u l=40u
-xdoc VBOC VSS cap_cmim w=40u l=40u
-xdout VBOUT VSS cap_cmim w=40u l=40u
-xdtail VBTAIL VSS cap_cmim w=40u l=40u
+* bias decoupling, 2.75 pF a line
+xdcg1 VBCG VSS cap_cmim w=30u l=30u
+xdcg2 VBCG VSS cap_cmim w=30u l=30u
+xdcs1 VBCS VSS cap_cmim w=30u l=30u
+xdcs2 VBCS VSS cap_cmim w=30u l=30u
+xdsrc1 VBSRC VSS cap_cmim w=30u l=30u
+xdsrc2 VBSRC VSS cap_cmim w=30u l=30u
+xdcas1 VBCAS VSS cap_cmim w=30u l=30u
+xdcas2 VBCAS VSS cap_cmim w=30u l=30u
+xdcsc1 VBCSC VSS cap_cmim w=30u l=30u
+xdcsc2 VBCSC VSS cap_cmim w=30u l=30u
+xdoc1 VBOC VSS cap_cmim w=30u l=30u
+xdoc2 VBOC VSS cap_cmim w=30u l=30u
+xdout1 VBOUT VSS cap_cmim w=30u l=30u
+xdout2 VBOUT VSS cap_cmim w=30u l=30u
+xdtail1 VBTAIL VSS cap_cmim w=30u l=30u
+xdtail2 VBTAIL VSS cap_cmim w=30u l=30u
 
 * estimated wire capacitance, schematic only, removed once the core is extracted
 cwin in VSS 20f
