@@ -71,10 +71,10 @@ xcdp DP VSS cap_cmim w=12u l=12u
 xcdn DN VSS cap_cmim w=12u l=12u
 
 * stability network
-* 5 kohm and 6 fF from drain to gate, light so that it costs little gain in the band
-xrfp DP fbp VSS rppd w=1u l=19u
+* 20 kohm and 6 fF from drain to gate, the lightest that the 2 um mim allows
+xrfp DP fbp VSS rppd w=0.5u l=38u
 xcfp fbp GP cap_cmim w=2u l=2u
-xrfn DN fbn VSS rppd w=1u l=19u
+xrfn DN fbn VSS rppd w=0.5u l=38u
 xcfn fbn GN cap_cmim w=2u l=2u
 
 * bias decoupling, 2.75 pF a line

@@ -1,26 +1,31 @@
-* balun_xfmr: lumped output transformer, winding q 10 at 1.9 GHz, coupling 0.75
-* 42 nH centre-tapped primary and 28 nH secondary, about 1.22 to 1 in turns. The drains
-* (about 0.45 pF each) tune the primary near 1.7 GHz, and the large primary keeps the
-* transimpedance at 0.7 GHz, where the gain binds, near 70 ohm.
 .subckt balun_xfmr DP DN CT OUTP OUTN VSS
 
-* primary halves, 0.5 coupling between them
-* 42 nH = 2 lh (1 + 0.5), so lh = 14 nH
-lpa DP pa 14n
-rpa pa CT 16.7
-lpb CT pb 14n
-rpb pb DN 16.7
+* winding loss is a top-metal dc resistance in series with r || 50 nH. the 50 nH carries
+* the dc, so the half primary drops only 26 mV at 17 mA, while at rf the r sets q = 10 at
+* 1.9 GHz (the 50 nH adds under 25 pH, so the coupling stays 0.75)
 
-* secondary, r = 2 pi 1.9 GHz l / 10
-ls OUTP sa 28n
-rs sa OUTN 33.4
+* primary, 24 nH across the drains, tuned near 1.9 GHz by about 0.6 pF on each drain
+lpa DP pa 8n
+rpa pa fa 1.5
+rfa fa CT 12.832
+lfa fa CT 50n
+lpb CT pb 8n
+rpb pb fb 1.5
+rfb fb DN 12.832
+lfb fb DN 50n
 
-* each half couples 0.65 so the whole primary couples 0.75
+* secondary, 16 nH into the 100 ohm load
+ls OUTP sa 16n
+rs sa fs 2
+rfs fs OUTN 17.115
+lfs fs OUTN 50n
+
+* halves of one symmetric winding, 0.75 from the whole primary to the secondary
 kab lpa lpb 0.5
-kas lpa ls 0.65
-kbs lpb ls 0.65
+kas lpa ls 0.64952
+kbs lpb ls 0.64952
 
-* output damping, 11 ohm of salicided poly behind 50 fF of mim
-xcts OUTP st cap_cmim w=5.77u l=5.77u
-xrts st OUTN VSS rsil w=2u l=2u
+* secondary tuning, 0.3 pF and its damping resistor
+xcsec OUTP sd cap_cmim w=13.8u l=13.8u
+xrsec sd OUTN VSS rsil w=2u l=2u
 .ends balun_xfmr
