@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/balun_driver.toml
 CORNER ?= tt
 
-.PHONY: check test signoff sim bench crossings pending clean
+.PHONY: check test signoff sim bench crossings headroom layout layout-png pending clean
 
 check: test signoff pending
 
@@ -27,6 +27,13 @@ crossings:
 	  for bench in sparam balance; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
+	done
+
+# once, outside CI: headroom of the signal-path devices on the schematic
+HEADROOM_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
+headroom:
+	for corner in $(HEADROOM_CORNERS); do \
+	  $(SIGNOFF) sim benches/headroom.toml headroom --corner $$corner --samples 0 || exit 1; \
 	done
 
 pending:

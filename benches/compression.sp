@@ -14,7 +14,7 @@ rcm cm 0 25
 
 * stepped tone
 * steps of 38 periods (20 ns) keep every time in the sidecar exact, because echo prints six digits
-.param freq=1.9g t0=0 tstep=20n steps=31 pin0=-30 pstep=1 cycles=8 rload=100
+.param freq=1.9g t0=0 tstep=20n steps=36 pin0=-30 pstep=1 cycles=8 rload=100
 .param a0={sqrt(0.4*pow(10, pin0/10))} tstop={t0 + steps*tstep} dt={1/freq/64}
 .func step(t) {min(floor((t - t0)/tstep), steps - 1)}
 .func level(k) {k < 0 ? 0 : a0*pow(10, k*pstep/20)}
@@ -23,7 +23,7 @@ bsrc src 0 v=time < t0 ? 0 : (level(step(time))*fade(time) + level(step(time) - 
 rsrc src rfin 50
 
 .save v(src) v(rfin) v(outp) v(outn) i(vdd) v(vdd)
-.save v(xdut.dp) v(xdut.dn) v(xdut.vbcas) v(xdut.xcore.sp) v(xdut.xcore.sn)
+.save v(xdut.dp) v(xdut.dn) v(xdut.vboc) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.gp) v(xdut.xcore.gn)
 .csparam freq={freq} t0={t0} tstep={tstep} steps={steps} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
 .tran {dt} {tstop} 0 {dt}
 
@@ -33,34 +33,19 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* stress over the whole sweep
-let drain_min_v = vecmin(v(xdut.dp))
-if vecmin(v(xdut.dn)) < drain_min_v
-  let drain_min_v = vecmin(v(xdut.dn))
-end
-let cascode_vgd_max_v = vecmax(v(xdut.dp) - v(xdut.vbcas))
-if vecmax(v(xdut.dn) - v(xdut.vbcas)) > cascode_vgd_max_v
-  let cascode_vgd_max_v = vecmax(v(xdut.dn) - v(xdut.vbcas))
-end
-let cascode_vds_max_v = vecmax(v(xdut.dp) - v(xdut.xcore.sp))
-if vecmax(v(xdut.dn) - v(xdut.xcore.sn)) > cascode_vds_max_v
-  let cascode_vds_max_v = vecmax(v(xdut.dn) - v(xdut.xcore.sn))
-end
-foreach figure drain_min_v cascode_vgd_max_v cascode_vds_max_v
-  let value = $figure
-  if abs(value) < 1e30
-    echo "$figure = $&value"
-  else
-    echo "error: $figure not measured"
-  end
-end
-
 * waveforms for the measurement script
 let vout = v(outp) - v(outn)
 let vin = v(rfin)
 let iin = (v(src) - v(rfin))/50
 let pdc = -v(vdd)*i(vdd)
-wrdata compression.dat vout vin iin pdc
+let vgp = v(xdut.xcore.gp)
+let vgn = v(xdut.xcore.gn)
+let vdp = v(xdut.dp)
+let vdn = v(xdut.dn)
+let vboc = v(xdut.vboc)
+let vsp = v(xdut.xcore.sp)
+let vsn = v(xdut.xcore.sn)
+wrdata compression.dat vout vin iin pdc vgp vgn vdp vdn vboc vsp vsn
 echo "freq $&freq" > compression.txt
 echo "t0 $&t0" >> compression.txt
 echo "tstep $&tstep" >> compression.txt

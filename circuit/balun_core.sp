@@ -39,7 +39,7 @@ xcs2 in gcs cap_cmim w=30u l=30u
 * 10 kohm gate feed, corner near 5 MHz with cs
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm k matches (1 + eta) gm of mcg
-xmcs csd gcs VSS VSS sg13_hv_nmos w=240u l=0.45u ng=48
+xmcs csd gcs VSS VSS sg13_hv_nmos w=230u l=0.45u ng=46
 xmcsc BALN VBCSC csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 xrln VDD BALN VSS rppd w=4u l=3.6u
 

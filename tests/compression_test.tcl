@@ -92,3 +92,52 @@ check "compression with a window longer than a step fails" {
 check "compression with a fractional step count fails" {
     expect_failure [compression_run fraction {12 11 10} {steps 2.5}] {whole number}
 }
+
+# the gain crosses 11 dB at -13.7 dBm between steps 6 and 7, so stress is
+# taken at step 10 (-10 dBm). there the input swings 0.1 V and, through the
+# default 20 dB of the two stages, the drains 1.0 V differential: 0.6 V on
+# the worse side, 0.4 V on the other. steps 9 and 11 swing 0.89 and 1.12 V,
+# and every settling part 1.5 times its window's
+set stressed {12 12 12 12 11.9 11.7 11.3 10.3 9.5 8.7 7.9 7.1 6.3 5.5}
+
+foreach {side nodes} {
+    dp {split 0.6 dp 3.2 dn 3.3}
+    dn {split 0.4 dp 3.3 dn 3.2}
+} {
+    check "compression stress 3 dB past compression, $side worse" [list apply {{side nodes} {
+        global stressed
+        set values [figures [compression_run stress_$side $stressed {steps 14} {} $nodes]]
+        expect_near $values ip1db_dbm -13.7 0.01
+        expect_near $values stress_pin_dbm -10.0 1e-9
+        expect_near $values drain_min_v 2.6 0.003
+        expect_near $values cascode_vgd_max_v [expr {3.2 - 2.5 + hypot(0.6, 0.2)}] 0.003
+        expect_near $values cascode_vds_max_v [expr {3.2 - 1.0 + hypot(0.6, 0.15)}] 0.003
+    }} $side $nodes]
+}
+
+check "compression stress needs the sweep to reach 3 dB past compression" {
+    expect_failure [compression_run stress_short [lrange $stressed 0 9] {steps 10}] {short of -10.700 dBm}
+}
+
+foreach column {vgp vgn vdp vdn vboc vsp vsn} {
+    check "compression without a $column column fails" \
+        [list expect_failure [compression_run no_$column {12 11 10} {steps 3} $column] "no column '$column'"]
+}
+
+# crossing at 0.3 of the way from step 6 to step 7, with a small expansion
+# ahead of it, so only the step 0 reference and the same interpolation as
+# the gain give a 0.8 dB share. the drains' split drifts like the gates'
+set compressing {6 6.1 6.1 6.05 6 5.9 5.5 4.5 4 3.5 3 2.5 2 1.5}
+set drifting {0.6 0.59 0.58 0.57 0.56 0.55 0.54 0.53 0.52 0.51 0.5 0.49 0.48 0.47}
+
+foreach {name balun stage balun_share stage_share} [list \
+    balun $compressing 14 -0.8 0.0 \
+    output 6 [lmap gain $compressing {expr {$gain + 8.0}}] 0.0 -0.8] {
+    check "compression names the $name stage" [list apply {{name balun stage balun_share stage_share} {
+        global stressed drifting
+        set values [figures [compression_run share_$name $stressed {steps 14} {} \
+            [dict create balun $balun stage $stage split $drifting]]]
+        expect_near $values balun_compression_db $balun_share 0.01
+        expect_near $values output_compression_db $stage_share 0.01
+    }} $name $balun $stage $balun_share $stage_share]
+}

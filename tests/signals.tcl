@@ -16,19 +16,28 @@ proc supply_watts {step} {
     return [expr {$supply_base + 0.3e-3 * $step}]
 }
 
+# balun and stage are gains in db and split is the dp share of the drain
+# swing, each one value or one a step. vboc and the cascode sources ripple in
+# quadrature, so a worst of differences differs from a difference of peaks
+set compression_nodes {
+    balun 6 stage 14 split 0.55 dp 3.3 dn 3.3 vboc 2.5 ripple 0.2 sp 1.0 sn 1.0 source_swing 0.15
+}
+
 # the source delivers 0.8 of its available power with the current 0.4 rad late
 proc compression_signal {t} {
-    global compression amplitudes pi
+    global compression amplitudes nodes gate_amplitudes drain_amplitudes drain_splits pi
     dict with compression {}
+    dict with nodes {}
     set step [expr {int(floor(($t - $t0) / $tstep))}]
     if {$step < 0} {
-        return {0.05 0.0 0.0 1e-3}
+        return [list 0.05 0.0 0.0 1e-3 1.2 1.2 $dp $dn $vboc $sp $sn]
     }
     set step [expr {min($step, [llength $amplitudes] - 1)}]
     set phase [expr {2.0 * $pi * $freq * ($t - $t0)}]
     set settling [expr {$t - $t0 - $step * $tstep < $tstep - $cycles / $freq}]
+    set overshoot [expr {$settling ? 1.5 : 1.0}]
 
-    set amplitude [expr {[lindex $amplitudes $step] * ($settling ? 1.5 : 1.0)}]
+    set amplitude [expr {[lindex $amplitudes $step] * $overshoot}]
     set vout [expr {0.05 + $amplitude * (sin($phase) + 0.1 * sin(3.0 * $phase))
         + ($settling ? 0.5 * $amplitude * sin(2.0 * $phase) : 0.0)}]
     set vin_amplitude [expr {sqrt(100.0 * [available_watts $step]) * ($settling ? 1.2 : 1.0)}]
@@ -36,21 +45,63 @@ proc compression_signal {t} {
     set vin [expr {$vin_amplitude * sin($phase + 0.3)}]
     set iin [expr {$iin_amplitude * sin($phase + 0.3 - 0.4)}]
     set pdc [expr {[supply_watts $step] * ($settling ? 1.3 : 1.0) * (1.0 + 0.5 * sin(2.0 * $phase))}]
-    return [list $vout $vin $iin $pdc]
+
+    # the gates' split drifts with drive, over a common second harmonic
+    set gate [expr {[lindex $gate_amplitudes $step] * $overshoot}]
+    set gate_split [expr {0.6 - 0.02 * $step}]
+    set gate_phase [expr {$phase + 0.8}]
+    set common [expr {1.2 + 0.1 * $gate * sin(2.0 * $gate_phase)}]
+    set vgp [expr {$common + $gate_split * $gate * sin($gate_phase)}]
+    set vgn [expr {$common - (1.0 - $gate_split) * $gate * sin($gate_phase)}]
+
+    set drain [expr {[lindex $drain_amplitudes $step] * $overshoot}]
+    # the drains cross zero at the window edges, where the settling swing
+    # steps down, so no interpolated edge sample sets a peak
+    set drain_phase [expr {$phase + $pi}]
+    set ripple [expr {$ripple * $overshoot * cos($drain_phase)}]
+    set source_ripple [expr {$source_swing * $overshoot * cos($drain_phase)}]
+    set split [lindex $drain_splits $step]
+    set vdp [expr {$dp + $split * $drain * sin($drain_phase)}]
+    set vdn [expr {$dn - (1.0 - $split) * $drain * sin($drain_phase)}]
+    set vboc [expr {$vboc + $ripple}]
+    set vsp [expr {$sp + $source_ripple}]
+    set vsn [expr {$sn - $source_ripple}]
+    return [list $vout $vin $iin $pdc $vgp $vgn $vdp $vdn $vboc $vsp $vsn]
 }
 
-proc compression_run {name gains {overrides {}} {dropped {}}} {
-    global compression compression_defaults amplitudes
+proc per_step {value count} {
+    if {[llength $value] == 1} {
+        return [lrepeat $count $value]
+    }
+    if {[llength $value] != $count} {
+        error "[llength $value] values for $count steps"
+    }
+    return $value
+}
+
+proc compression_run {name gains {overrides {}} {dropped {}} {node_overrides {}}} {
+    global compression compression_defaults compression_nodes amplitudes nodes
+    global gate_amplitudes drain_amplitudes drain_splits
     set compression [dict merge $compression_defaults $overrides]
+    set nodes [dict merge $compression_nodes $node_overrides]
     dict with compression {}
+    set count [llength $gains]
     set amplitudes {}
-    for {set step 0} {$step < [llength $gains]} {incr step} {
+    set gate_amplitudes {}
+    set drain_amplitudes {}
+    set baluns [per_step [dict get $nodes balun] $count]
+    set stages [per_step [dict get $nodes stage] $count]
+    set drain_splits [per_step [dict get $nodes split] $count]
+    for {set step 0} {$step < $count} {incr step} {
         set pout [expr {[available_watts $step] * 10.0 ** ([lindex $gains $step] / 10.0)}]
         lappend amplitudes [expr {sqrt(2.0 * $rload * $pout)}]
+        set gate [expr {sqrt(100.0 * [available_watts $step]) * 10.0 ** ([lindex $baluns $step] / 20.0)}]
+        lappend gate_amplitudes $gate
+        lappend drain_amplitudes [expr {$gate * 10.0 ** ([lindex $stages $step] / 20.0)}]
     }
-    set stop [expr {$t0 + [llength $gains] * $tstep}]
-    set times [time_grid 0.0 $stop [expr {0.01 / $freq}] [llength $gains]]
-    set names {time vout vin iin pdc}
+    set stop [expr {$t0 + $count * $tstep}]
+    set times [time_grid 0.0 $stop [expr {0.01 / $freq}] $count]
+    set names {time vout vin iin pdc vgp vgn vdp vdn vboc vsp vsn}
     set keep [lsearch -all -not -exact [lrange $names 1 end] $dropped]
     set signal [list apply {{keep t} {
         set values [compression_signal $t]
