@@ -28,6 +28,11 @@ crossings:
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+	for corner in ff_hot_3v0 ss_hot_passives_bcs; do \
+	  for bench in compression function; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 # once, outside CI: headroom of the signal-path devices on the schematic
 HEADROOM_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
