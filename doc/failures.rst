@@ -1,81 +1,111 @@
 Design failures
 ===============
 
-Each entry is a failure met while the schematic was designed, with its cause and the fix. Figures are from ngspice on the schematic at the corner named. Gain, match, balance and operating points were measured with short decks of the same analyses as the sparam and balance testbenches, run outside signoff, and the compression figures with the compression testbench through `signoff sim`.
+Each entry is a failure met while the schematic was designed, with its cause and the fix. Figures are from ngspice on the schematic (estimated wire capacitance, no layout) at the corner named. Where a figure comes from a variant of the circuit, the variant is named and was run with the project's own testbench decks (sparam, balance, compression, headroom) on a copy of the schematic with only that change; the rest are `signoff sim` runs on the commit named.
+
+First cut
+---------
 
 Common-gate path lost behind undecoupled bias lines
----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first assembly had no decoupling on the bias lines. The gate of MCG and the gate of MSRC then followed the input through the gate capacitances, so MCG carried almost no signal and the balun output BALP was a third of BALN. Every bias line now has a 2.4 pF MIM capacitor inside the core.
+The first assembly had no decoupling on the bias lines. The gate of MCG and the gate of MSRC then followed the input through the gate capacitances, so MCG carried almost no signal and the balun output BALP was a third of BALN. Every bias line now has MIM decoupling inside the core.
 
 Input sink in triode
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
-With the sink replica at the wrong ratio, MSRC carried 5 mA at 0.35 V and sat in triode. The input was then matched by the sink's channel resistance instead of MCG (S11 read -16 dB while the gain was 3 dB). The replica now sets 150 uA in one finger of MSRC, and the common-gate replica runs over 5 kohm so that the input node sits near 0.55 V.
+With the sink replica at the wrong ratio, MSRC carried 5 mA at 0.35 V and sat in triode. The input was then matched by the sink's channel resistance instead of MCG (S11 read -16 dB while the gain was 3 dB). The sink replica is now one finger of MSRC at the same current density, and the common-gate replica runs over 5.2 kohm so that the input node sits near 0.53 V.
 
 Mirror error from unequal finger widths
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference device had one 4 um finger and the device that feeds the PMOS master one 1 um finger. The narrow-width shift of the threshold made the 1 to 4 ratio 1.06 at tt and 1.29 at ss_cold, so every bias current moved by up to 29% with temperature. Both are now built of 1 um fingers, and the master current stays within 1% of 25 uA at every corner.
+The reference device had one 4 um finger and the device that feeds the PMOS master one 1 um finger. The narrow-width shift of the threshold made the 1 to 4 ratio 1.06 at tt and 1.29 at ss_cold, so every bias current moved by up to 29% with temperature. Both are now built of 1 um fingers.
 
 Common-source current set by drain-induced barrier lowering
------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the common-source cascode on VBCAS, MCS worked at 1.4 to 1.8 V of drain voltage while its diode replica worked at 0.93 V. Its current was 30% above the mirrored value and 4.9 mA at ff_cold, where the cascode MCSC kept only 0.04 V above saturation. The cascode gate of the common-source path is now VBCG, which puts the drain of MCS at 0.42 to 0.55 V, close to its replica, and MCS tracks MCG within 20% at every corner.
+With the common-source cascode on the balun's cascode line, MCS worked at 1.4 to 1.8 V of drain voltage while its diode replica worked at 0.93 V, and its current was 30% above the mirrored value. The first fix put the cascode gate on VBCG, which left MCS 0.05 V above saturation at the hot crossings with best-case resistors (second review, A6). MCS and MCSC now have their own replica stack (VBCS under VBCSC), so MCS works at the drain voltage of its own replica, 0.54 V or more above saturation at every corner and crossing (headroom testbench, `make headroom`).
 
 Phase error from unequal cascode poles
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MCS is wider than MCG, so the cascode node of the common-source path carried more capacitance, and the phase error grew to 8 degrees at 2.2 GHz. An 80 fF capacitor on the common-gate cascode node matches the two poles and holds the phase error under 3 degrees with no mismatch.
+MCS is wider than MCG, so the cascode node of the common-source path carried more capacitance, and the phase error grew to 8 degrees at 2.2 GHz. An 80 fF capacitor on the common-gate cascode node matches the two poles. Without it the phase error at 2.2 GHz was 6.6 degrees at tt on the circuit of commit a0f5ae0, and with it 0.8 degrees (balance testbench, no mismatch).
 
 Mu1 resting on rounding at 10 GHz
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The secondary tuning capacitor shorts the output at 10 GHz, so |S22| approached 1 and Mu1 read 1.002. An 11 ohm salicided poly resistor in series with that capacitor gives the output some loss there, and Mu1 stays above 1.04 at every corner.
+The secondary tuning capacitor shorts the output at 10 GHz, so |S22| approached 1 and Mu1 read 1.002. A salicided poly resistor in series with that capacitor gives the output some loss there, and Mu1 stays at 1.05.
 
-Gain at ss_hot (open)
----------------------
+Revision 2
+----------
 
-At the fixed 100 uA reference the bias currents do not rise with temperature, and the gm of the balun and of the output pair falls about 2 dB each from -20 to 85 C. The lowest gain is 11.55 dB at ss_hot against 12 dB. Attempts so far, each measured with the sparam bench at tt and ss_hot:
+Common-gate path too weak after narrowing MCG
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MCG was first narrowed to 100 um at 3.9 mA to cut the input capacitance. Its gm fell to 13.4 mS (gm + gmb 15.8 mS) while MCS gave 28.6 mS, and BALP read 4 to 5.7 dB below BALN across the band at tt. MCG went back to 150 um (gm + gmb near 21 mS), which also keeps the match.
+
+Tail current set by a narrow replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 4.2 um single-finger tail replica gave 31.9 mA in a tail of 10 um fingers where 38 mA was expected from the width ratio. Every replica that sets a current (tail, sink, common-source device) is now one finger of its device at the same finger width, and the tail reads 34.7 mA at tt.
+
+Output pair at the saturation edge across the passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail node set by a poly resistor in the pair's replica and VBOC set by a diode level, the two moved apart when transistors and passives went opposite ways. MOP kept 7 mV above saturation at ff, -20 C, 3.6 V with worst-case passives. Both levels now come from diodes, so the margin of MOP stays between 0.13 and 0.20 V at every corner and crossing (`make headroom`).
+
+VBOC feed in triode at 3.0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot VBOC has to reach 2.83 V, and its PMOS feed, at the master's density of 3.1 uA/um, went into triode with 0.21 V across it. VBOC stopped at 2.79 V and MOP kept only 0.05 V above saturation. The PMOS master now runs at 1.6 uA/um, and every copy is twice as wide.
+
+Output cascode stress from the drains' common-mode resonance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the primary halves coupled at 0.5, the common-mode inductance at the centre tap and the drain capacitance resonate near 3.3 GHz by hand estimate, close to the second harmonic. Past compression the second harmonic then added to the drain peaks, and at ff_cold, 3 dB past compression, the gate-to-drain voltage of MOPC reached 3.76 V against the 3.3 V rating. Coupling the halves at 0.7 lowered it to 3.35 V. The row stays open (see below).
+
+Open rows
+---------
+
+Each attempt changed the circuit, was run with the sparam and compression testbenches, and was judged on gain and compression together. The design budget had put the output 1 dB compression point at ss_hot exactly at the limit, and the gain at ss_hot at 14 dB on the schematic. Neither was reached.
+
+Gain and output compression at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias currents are fixed by the 100 uA reference, so the gm of the balun and of the pair falls with temperature, and the lowest gain sits at ss_hot at 2.2 GHz. At ss_hot the compression is shared by the balun (-0.41 dB at the crossing) and the output stage (-0.76 dB), and the gain falls gradually from -10 dBm of input on. The drains reach the triode edge of MOPC only near the crossing. The attempts below are on the revision 2 schematic (commit 92607f4 with only the transformer changed); stress is the largest gate-to-drain voltage of MOPC and MONC at ff_cold, 3 dB past compression.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
-     - change
-     - lowest gain, tt / ss_hot
+     - transformer
+     - lowest gain, tt / ss_hot (dB)
+     - op1db, ss_hot / ff_cold (dBm)
+     - stress (V)
    * - 1
-     - 26 nH primary, 300 um output pair, stability network lightened to 5 kohm and 15 fF
-     - 14.9 / 11.5 dB
+     - the plan's estimate: 18 nH centre-tapped primary, halves coupled 0.5, 16 nH secondary
+     - 12.38 / 10.08
+     - 7.50 / 9.46
+     - 2.96
    * - 2
-     - 42 nH primary, 28 nH secondary
-     - 15.5 / 12.1 dB, with the tail node at 0.45 V, which left the tail 0.02 V above saturation
+     - 24 nH primary, halves coupled 0.5
+     - 13.86 / 11.44
+     - 8.62 / 10.39
+     - 3.76
    * - 3
-     - tail node raised to 0.55 V, cascode gate 0.32 V below VDD
-     - 15.6 / 11.6 dB
+     - 28 nH primary, halves coupled 0.5
+     - 14.66 / 11.69
+     - 8.36 / 10.56
+     - 4.23
+   * - 4
+     - 24 nH primary, halves coupled 0.7 (as built)
+     - 13.86 / 11.44
+     - 7.86 / 10.58
+     - 3.35
 
-Output compression (open)
--------------------------
+A transformer designed alone for 194 + j95 ohm between the drains (14.4 nH primary, 12.5 nH secondary, 0.7 pF a drain) gave 11.09 dB of lowest gain at tt in the whole driver, under the row at the typical corner, and was not kept. Changes outside the transformer were tried on earlier steps of the revision 2 schematic with the transformer of attempt 2, and not kept: MOP at 200 um (lowest gain 11.85 dB at tt) and 400 um (13.54 dB), the balun currents raised 30% with the tail lowered to keep the power (ss_hot gain 11.57 dB, S11 -11.6 dB, and MCGC left saturation at ss_hot), and a 300 ohm balun load (ss_hot gain 11.11 dB with a smaller drain MIM). The 150 to 200 ohm, nearly real drain impedance of the plan was not kept, because every design near it lost gain and compression at once (attempt 1). The transformer as built presents 313 + j54 ohm at 1.9 GHz with 0.6 pF a drain (transformer testbench). The rows gain, op1db and gain_1g9 stay open with these figures.
 
-The output 1 dB compression point is 7.5 dBm at tt and 5.3 dBm at ss_hot. At the compression point the input is near -7.5 dBm, and the peak signal current into the input, about 2.7 mA, reaches the 2.9 mA bias of MCG. The common-source path is driven as hard. A first attempt raised MCG and MSRC to 4.5 mA with MCG narrowed to 100 um to keep the match. It moved the compression point only 0.3 dB at tt (7.8 dBm), because MCS compresses at nearly the same level, and it cost 6 mW, so it was not kept.
+Output cascode stress at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Amplitude balance (open)
-------------------------
-
-With no mismatch the balun outputs differ by up to 0.91 dB (tt), and the error falls across the band, from +0.9 dB at 0.7 GHz to +0.3 dB at 2.2 GHz at tt and from +0.4 to -0.6 dB at ss_cold. The 20 mismatch samples then reach 1.33 dB at ff_cold. Attempts, each run with the balance testbench's circuit at the four corners with no mismatch:
-
-.. list-table::
-   :header-rows: 1
-
-   * - attempt
-     - change
-     - signed error from 0.7 to 2.2 GHz
-   * - 1
-     - 80 fF pole-equalising capacitor, MCS at 3.5 mA (the circuit as it stands)
-     - +0.91 to +0.29 dB at tt, +0.36 to -0.57 dB at ss_cold
-   * - 2
-     - MCS narrowed to 180 um with no equalising capacitor
-     - flat across the band but +2.1 to +2.2 dB at tt, because MCS sits 0.1 V above saturation and loses gm
-   * - 3
-     - 40 fF equalising capacitor and 4.1 mA in MCS
-     - +0.68 to 0.00 dB at tt, -0.10 to -1.20 dB at ss_cold
+VBOC follows the stack, not the supply, so at ff_cold (3.6 V) it is 2.42 V while the drains peak near 5.8 V 3 dB past compression. The only transformer that held the stress under 3.3 V (attempt 1) lost 1.4 dB of gain and 1 dB of compression at ss_hot. The row stays open at 3.35 V.
