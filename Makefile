@@ -45,5 +45,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+layout:
+	mkdir -p build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/balun_core.tcl
+
+# the committed doc/balun_core_layout.png, drawn from the gds
+layout-png: layout
+	klayout -zz -r layout/plot.py
+
 clean:
 	rm -rf build

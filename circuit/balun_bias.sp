@@ -34,10 +34,10 @@ xmo VBOUT VBOUT ro VSS sg13_hv_nmos w=1.8u l=0.45u ng=1
 xmlo ro ro VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16
 
 * balun cascode, replica of mcgc on a level diode
-* level near 1.15 V keeps mcg about 0.3 V above saturation
+* level sized so that mcg and mcgc share the headroom at 3.0 V
 xmp6 VBCAS pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
 xmcgcr VBCAS VBCAS lcas VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
-xmlcas lcas lcas VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xmlcas lcas lcas VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1
 
 * output cascode, replica of mopc on a level diode
 * the level diode runs dense, so its overdrive grows at the hot and slow

@@ -29,8 +29,8 @@ xmcg cgd VBCG in VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xmcgc BALP VBCAS cgd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 * 80 fF equalises the cascode-node pole with the common-source path
 xceq cgd VSS cap_cmim w=7.3u l=7.3u
-* 250 ohm, about 1 V of drop leaves the cascode in saturation at 3.0 V
-xrlp VDD BALP VSS rppd w=4u l=3.6u
+* about 275 ohm, 1.1 V of drop, the most that leaves mcgc in saturation at ss_hot
+xrlp VDD BALP VSS rppd w=4u l=4.0u
 
 * common-source path
 * 2.75 pF, k = cs/(cs + cin) near 0.86
@@ -41,7 +41,7 @@ xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm k matches (1 + eta) gm of mcg
 xmcs csd gcs VSS VSS sg13_hv_nmos w=230u l=0.45u ng=46
 xmcsc BALN VBCSC csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
-xrln VDD BALN VSS rppd w=4u l=3.6u
+xrln VDD BALN VSS rppd w=4u l=4.0u
 
 * coupling to the output pair
 * 5.5 pF a side
@@ -94,15 +94,4 @@ xdout1 VBOUT VSS cap_cmim w=30u l=30u
 xdout2 VBOUT VSS cap_cmim w=30u l=30u
 xdtail1 VBTAIL VSS cap_cmim w=30u l=30u
 xdtail2 VBTAIL VSS cap_cmim w=30u l=30u
-
-* estimated wire capacitance, schematic only, removed once the core is extracted
-cwin in VSS 20f
-cwgcs gcs VSS 10f
-cwbalp BALP VSS 20f
-cwbaln BALN VSS 20f
-cwgp GP VSS 15f
-cwgn GN VSS 15f
-cwdp DP VSS 30f
-cwdn DN VSS 30f
-cwtail tail VSS 20f
 .ends balun_core
