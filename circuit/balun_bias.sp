@@ -7,8 +7,8 @@ xmn1 pm IREF VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * 1.6 uA/um, so a copy stays saturated with 0.2 V across it under vboc at 3.0 V
 xmpr pm pm VDD VDD sg13_hv_pmos w=16u l=1u ng=8
 
-* tail, 220 uA in one 10 um finger, 1/160 of mtail
-xmp1 VBTAIL pm VDD VDD sg13_hv_pmos w=140u l=1u ng=70
+* tail, 228 uA in one 10 um finger, 1/160 of mtail
+xmp1 VBTAIL pm VDD VDD sg13_hv_pmos w=146u l=1u ng=73
 xmt VBTAIL VBTAIL VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * input sink, 130 uA in one 10 um finger, 1/30 of msrc

@@ -5,11 +5,11 @@
 * 1.9 GHz (the 50 nH adds under 25 pH, so the coupling stays 0.75)
 
 * primary, 24 nH across the drains, tuned near 1.9 GHz by about 0.6 pF on each drain
-lpa DP pa 7.06n
+lpa DP pa 8n
 rpa pa fa 1.5
 rfa fa CT 12.832
 lfa fa CT 50n
-lpb CT pb 7.06n
+lpb CT pb 8n
 rpb pb fb 1.5
 rfb fb DN 12.832
 lfb fb DN 50n
@@ -20,11 +20,10 @@ rs sa fs 2
 rfs fs OUTN 17.115
 lfs fs OUTN 50n
 
-* halves of one symmetric winding at 0.7, which keeps the common-mode resonance of the
-* drains well above the second harmonic; 0.75 from the whole primary to the secondary
-kab lpa lpb 0.7
-kas lpa ls 0.6915
-kbs lpb ls 0.6915
+* halves of one symmetric winding, 0.75 from the whole primary to the secondary
+kab lpa lpb 0.5
+kas lpa ls 0.6495
+kbs lpb ls 0.6495
 
 * secondary tuning, 0.3 pF and its damping resistor
 xcsec OUTP sd cap_cmim w=13.8u l=13.8u
