@@ -1,45 +1,54 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/balun_driver.toml
+CORE_CONFIG := signoff/balun_core.toml
 CORNER ?= tt
 
 .PHONY: check test signoff sim bench crossings headroom layout layout-png pending clean
 
-check: test signoff pending
+check: test layout signoff pending
 
 test:
 	tclsh tests/run.tcl
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# both configurations run even when the first fails
+signoff: layout
+	status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # one bench at one corner while designing, e.g. make bench BENCH=sparam CORNER=ss_hot
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) sparam --corner tt
 
 # once, outside CI: the crossings of the ranges, no mismatch
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
-crossings:
+crossings: layout
+	status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in sparam balance; do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
-	done
+	done; \
 	for corner in ff_hot_3v0 ss_hot_passives_bcs; do \
 	  for bench in compression function; do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 # once, outside CI: headroom of the signal-path devices on the schematic
 HEADROOM_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
 headroom:
+	status=0; \
 	for corner in $(HEADROOM_CORNERS); do \
-	  $(SIGNOFF) sim benches/headroom.toml headroom --corner $$corner --samples 0 || exit 1; \
-	done
+	  $(SIGNOFF) sim benches/headroom.toml headroom --corner $$corner --samples 0 || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

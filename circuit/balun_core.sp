@@ -39,7 +39,7 @@ xcs2 in gcs cap_cmim w=30u l=30u
 * 10 kohm gate feed, corner near 5 MHz with cs
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm k matches (1 + eta) gm of mcg
-xmcs csd gcs VSS VSS sg13_hv_nmos w=230u l=0.45u ng=46
+xmcs csd gcs VSS VSS sg13_hv_nmos w=235u l=0.45u ng=47
 xmcsc BALN VBCSC csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 xrln VDD BALN VSS rppd w=4u l=4.0u
 

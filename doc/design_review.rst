@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by hand calculation from the process specification and the kit's model cards. A second reading of the plan added one case (R1 below). Each finding below gives the case that failed, its severity, what was changed, and the bench or run that now covers it. Figures quoted as results come from the schematic at the corner named, from the `make signoff` run listed in the README or, where a sizing figure is quoted (eta, k, bias currents), from the short ngspice decks described in doc/failures.rst.
+The plan was reviewed twice: before any circuit existed, by hand calculation from the process specification and the kit's model cards, and again after the first cut, from its netlists, operating points and waveforms. Each finding below gives the case that failed, its severity, what was changed, and the testbench or run that now covers it. Results quoted here come from the runs named in the README (extracted core unless the row says schematic). Sizing steps and the attempts on open rows are in doc/failures.rst.
+
+Before the first cut
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,47 +18,47 @@ The plan was reviewed before any circuit existed, by hand calculation from the p
    * - 1
      - The balance condition left out the body transconductance of the common-gate device and the divider of the coupling capacitor into the common-source device. With gmb/gm near 0.2 and a 2 pF coupling capacitor the planned sizes gave 0.6 to 1.8 dB of amplitude error at tt.
      - high
-     - Sized from gm(MCS) k RLN = (1 + eta) gm(MCG) RLP with eta = 0.17 taken from the kit at the 0.51 to 0.59 V source of MCG and k = 0.85 measured on the schematic (Cs = 3 pF against 0.53 pF of gate and Miller capacitance). An 80 fF capacitor on the common-gate cascode node matches its pole to the larger common-source drain.
-     - balance bench, 20 mismatch samples at every corner
+     - Sized from gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, with 2.75 pF of coupling capacitance into MCS, and trimmed on the balance testbench with no mismatch at the corners and crossings (MCS at 230 um). An 80 fF capacitor on the common-gate cascode node matches its pole to the common-source path.
+     - balance testbench, 20 mismatch samples at every corner
    * - 2
      - A current imbalance of the balun is common mode, and the output pair rejects common mode, so the imbalance is magnified at BALP and BALN by the ratio of common-mode to differential impedance there.
      - high
-     - 2 kohm damping resistors from GP and GN to the decoupled VBOUT. The stability network was made light (5 kohm, 15 fF) so that it adds little differential loading in the band.
-     - balance bench
+     - 2 kohm damping resistors from GP and GN to the decoupled VBOUT. Halving them changed the largest error by under 0.05 dB on the schematic, so they were kept.
+     - balance testbench
    * - 3
      - The output branch stacks three devices and the half winding drops DC, so at 3.0 V and ss_hot the planned swing clipped near +9.7 dBm.
      - high
-     - VBCAS sits 0.32 V below VDD, the tail replica puts the tail node at 0.55 V, and the cascodes are 600 um wide for 0.43 V of saturation voltage. The compression bench prints the lowest drain voltage.
-     - compression bench at ss_hot and ss_cold
+     - The half winding carries its DC through 1.5 ohm (26 mV), VBOC comes from a replica stack (A1), and the tail and cascodes are wide. The compression testbench prints the lowest drain voltage 3 dB past compression.
+     - compression testbench at every corner
    * - 4
      - The first transformer passed much less transimpedance at 0.7 GHz than at 1.9 GHz, so a mid-band gain budget hid a miss at the low band edge.
      - high
-     - A 42 nH primary and 28 nH secondary tuned by the drain capacitance. The balun load pole near 0.9 GHz tilts the response against the transformer's rise, and the gain is printed at 0.7, 1.24, 1.9 and 2.2 GHz.
-     - sparam bench
+     - The gain is printed at 0.7, 1.24, 1.9 and 2.2 GHz, and the transformer testbench prints the transimpedance at the same points. The low edge binds at ss_hot on the extracted core.
+     - sparam and transformer testbenches
    * - 5
-     - With VBCAS from replicas, ff_cold at 3.6 V driven past compression put 3.3 to 3.6 V from gate to drain on the output cascodes.
+     - With the cascode gate from replicas, ff_cold at 3.6 V driven past compression puts more than 3.3 V from gate to drain on the output cascodes.
      - high
-     - VBCAS is a resistor drop below VDD, so it follows the supply. Output cascodes are drawn at L = 0.6 um. Still open: the compression sweep ends 7 to 8 dB past compression because the gain is lower than budgeted, and there Vgd reaches 5.4 V at ff_cold. It stands in the pending list.
-     - compression bench at ff_cold, which prints the largest Vgd and Vds of MOPC and MONC
+     - Output cascodes at L = 0.6 um. The case holds with the transformer as built: a project row holds the gate-to-drain voltage 3 dB past compression to 3.3 V at every corner, and it is missed at ff_cold and pending (see A5 and doc/failures.rst).
+     - compression testbench, cascode_vgd row
    * - 6
      - The input node carries 0.55 to 0.75 pF, and a 10 pF DC block alone limits S11 at 0.7 GHz.
      - medium
-     - 20 pF DC block with its bottom plate on RFIN.
-     - sparam bench at every corner
+     - 20.6 pF DC block in 30 um MIM units with the bottom plates on RFIN.
+     - sparam testbench at every corner
    * - 7
      - Drain capacitances sit in series across the primary, so the planned primary tuning did not add up.
      - medium
-     - The primary is tuned by the drains alone, and the transformer figures were recomputed with the drain capacitance of the schematic.
-     - sparam and compression benches
+     - A MIM CD from each drain to VSS makes up about 0.6 pF a drain with the transistors, and the transformer testbench uses that figure.
+     - sparam and transformer testbenches
    * - 8
      - Behind a series DC block, S11 at 10 MHz is 0.998, so Mu2 rests on rounding.
      - medium
-     - 1 kohm RSH from RFIN to VSS. A further case of the same kind was found at 10 GHz, where the secondary tuning shorts the output and Mu1 read 1.002. An 11 ohm resistor in series with the secondary capacitor holds Mu1 above 1.04.
-     - sparam bench, which prints Mu2 at 10 MHz
+     - 1 kohm RSH from RFIN to VSS. The same case at 10 GHz, where the secondary tuning shorts the output, is held by a damping resistor in series with the secondary capacitor.
+     - sparam testbench, which prints Mu2 at 10 MHz
    * - 9
      - The model bench and the faults repeat the slow transients at every corner, so CI would take far longer than planned.
      - medium
-     - The planted fault is aimed at the function testbench, about 10 s a corner. CPU time of each testbench is recorded in the README.
+     - The circuit fault is aimed at the function testbench and the layout fault at LVS. CPU time of each testbench is recorded in the README.
      - CI log
    * - 10
      - Arithmetic slips in the gain and efficiency budgets.
@@ -63,7 +66,75 @@ The plan was reviewed before any circuit existed, by hand calculation from the p
      - Budgets recomputed.
      - none needed
    * - R1
-     - At the worst corner the gain at 1.9 GHz leaves the input near -3 dBm at the compression point, which needs more signal current than a 2.2 mA common-gate device can carry, so the balun compresses before the output stage.
+     - At the worst corner the gain at 1.9 GHz leaves the input near -3 dBm at the compression point, which needs more signal current than the common-gate device carries, so the balun compresses before the output stage.
      - high
-     - The case holds. At the compression point of 7.5 dBm (tt) the input is near -7.5 dBm, and its peak current of 2.7 mA reaches the 2.9 mA bias of MCG. Raising MCG to 4.5 mA moved the point by only 0.3 dB, because the common-source path compresses at nearly the same level. The gain at 1.9 GHz is held to 18 dB at every corner by a row of the project's own configuration, which is missed (16.1 dB at tt) and pending.
-     - compression bench and the gain_1g9 row of the sparam bench at every corner
+     - The case holds in part. At ss_hot the balun and the output stage share the compression almost equally (B2). The project's gain_1g9 row of 18 dB stays missed and pending.
+     - compression testbench (stage shares), gain_1g9 row
+
+After the first cut
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - The output cascode gate was a drop of 0.32 V below VDD, which at ss_hot left MOP 0.1 V above saturation and cost most of the gain there.
+     - high
+     - VBOC is its own line from a replica of MOPC on a diode level that follows the threshold and overdrive of the stack below it (2.42 V at ff_cold, 2.83 V at ss_hot). Every cascode gate is ground-referenced. MOP keeps 0.13 to 0.20 V above saturation at every corner and crossing (schematic).
+     - `make headroom`; sparam gain rows
+   * - A2
+     - The first-cut transformer presented about 570 ohm at 1.9 GHz and passed about half the power, so the drains swung to 5.3 V at +7.5 dBm.
+     - high
+     - 24 nH centre-tapped primary and 16 nH secondary, 61% of the primary power to the load at 1.9 GHz, 313 + j54 ohm between the drains. The 150 to 200 ohm target was tried and lost gain and compression together (doc/failures.rst, attempt 1).
+     - transformer testbench (efficiency and Q at 0.7, 1.24, 1.9 and 2.2 GHz); compression testbench
+   * - A3
+     - The flat gain rested on opposed slopes of the balun and the output stage, so the lowest gain moved between band edges with the corner.
+     - medium
+     - The slopes remain opposed, and the binding edge is 0.7 GHz at ss_hot on the extracted core. The gain at the four band points is printed at every corner.
+     - sparam testbench
+   * - A4
+     - Devices sat at the saturation edge (the tail 16 mV above at ff, 85 C, 3.0 V).
+     - medium
+     - A headroom testbench prints Vds minus the saturation voltage of the ten signal-path devices. The smallest is 0.11 V (the tail at ff, 85 C, 3.0 V) over the four corners and four crossings (schematic).
+     - `make headroom`, recorded in doc/crossings.rst
+   * - A5
+     - The stress figures were taken at the end of a sweep 7 to 8 dB past compression, which described no operating condition.
+     - medium
+     - The compression testbench takes them at the first step 3 dB past the input compression point, and fails if the sweep does not reach it. The cascode_vgd row holds Vgd to 3.3 V there.
+     - compression testbench; tests/compression_test.tcl
+   * - A6
+     - At the hot crossings with best-case passives the amplitude error was 1.9 to 2.0 dB with no mismatch, because MCS sat 0.05 V above saturation under a cascode on VBCG.
+     - high
+     - MCS and MCSC have their own replica stack (VBCS, VBCSC), and MCS keeps 0.54 V or more above saturation. The nominal error is under 0.5 dB at the four corners; at the crossings see doc/crossings.rst.
+     - balance testbench at the crossings (`make crossings`); `make headroom`
+   * - A7
+     - The drain-to-gate RC (5 kohm, 15 fF) cost 1.3 dB at 1.9 GHz while the lowest Mu sat at the analysis edges.
+     - medium
+     - 20 kohm and 6 fF, the smallest MIM the generator draws. Mu1 and Mu2 are the same with and without the network (1.052 and 1.114 at tt).
+     - sparam testbench
+   * - B1
+     - A transformer tuned near 1.1 GHz with 2 pF across the secondary would pass only 36% at 1.9 GHz.
+     - high
+     - 0.3 pF across the secondary with its damping resistor.
+     - transformer testbench
+   * - B2
+     - The balun compresses first at ss_hot, because the common-gate device carries as much signal as bias current.
+     - high
+     - The compression testbench prints each stage's share at the crossing. On the extracted core at ss_hot the balun gives -0.62 dB and the output stage -0.66 dB at the crossing, and op1db is +10.2 dBm.
+     - compression testbench
+   * - B3
+     - With VBOC near 2.2 V MOP has no margin at ss_hot, and +10 dBm at ss_hot has none on paper.
+     - high
+     - VBOC from the replica, wide tail and cascodes, the half winding's DC resistance cut to 1.5 ohm, and the tail raised to 35.9 mA within the 150 mW of tt.
+     - compression testbench at ss_hot; `make headroom`
+   * - B4
+     - The transformer alone does not lift the compression point, because the balun and the pair's input compress together.
+     - high
+     - Gain and compression were judged together at every attempt (doc/failures.rst). The transformer's impedance is set high, as the case suggests, and the stress that follows is the open cascode_vgd row.
+     - compression testbench with stage shares; sparam gain rows

@@ -2,7 +2,7 @@
 set src  {10 0.6 30}            ;# xmsrc
 set cg   {5 0.45 30}            ;# xmcg
 set cgc  {5 0.45 20}            ;# xmcgc
-set cs   {5 0.45 46}            ;# xmcs
+set cs   {5 0.45 47}            ;# xmcs
 set csc  {5 0.45 20}            ;# xmcsc
 set pair {10 0.45 15}           ;# xmop, xmon, two groups each
 set casc {10 0.6 30}            ;# xmopc, xmonc, two groups each
