@@ -31,7 +31,7 @@ xmcsr VBCS VBCS VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 * the level diode sets the tail node near 0.6 V and follows the threshold
 xmp5 VBOUT pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
 xmo VBOUT VBOUT ro VSS sg13_hv_nmos w=1.8u l=0.45u ng=1
-xmlo ro ro VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16
+xmlo ro ro VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12
 
 * balun cascode, replica of mcgc on a level diode
 * level sized so that mcg and mcgc share the headroom at 3.0 V
