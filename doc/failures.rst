@@ -59,20 +59,41 @@ VBOC feed in triode at 3.0 V
 
 At ss_hot VBOC has to reach 2.83 V, and its PMOS feed, at the master's density of 3.1 uA/um, went into triode with 0.21 V across it. VBOC stopped at 2.79 V and MOP kept only 0.05 V above saturation. The PMOS master now runs at 1.6 uA/um, and every copy is twice as wide.
 
-Output cascode stress from the drains' common-mode resonance
+Output cascode stress and the coupling of the primary halves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the primary halves coupled at 0.5, the common-mode inductance at the centre tap and the drain capacitance resonate near 3.3 GHz by hand estimate, close to the second harmonic. Past compression the second harmonic then added to the drain peaks, and at ff_cold, 3 dB past compression, the gate-to-drain voltage of MOPC reached 3.76 V against the 3.3 V rating. Coupling the halves at 0.7 lowered it to 3.35 V. The row stays open (see below).
+With the primary halves coupled at 0.5, the common-mode inductance at the centre tap and the drain capacitance resonate near 3.3 GHz by hand estimate, close to the second harmonic. Past compression the second harmonic adds to the drain peaks. On the schematic with wire estimates, coupling the halves at 0.7 lowered the gate-to-drain voltage of MOPC at ff_cold, 3 dB past compression, from 3.76 V to 3.35 V, but it cost 0.75 dB of compression at ss_hot. On the extracted core the extra drain capacitance moves that resonance, and the coupling no longer helps (compression testbench, extracted core, tail at 34.7 mA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling of the primary halves
+     - op1db at ss_hot (dBm)
+     - Vgd at ff_cold (V)
+   * - 0.3
+     - 10.07
+     - 4.21
+   * - 0.5
+     - 10.05
+     - 4.29
+   * - 0.7
+     - 9.02
+     - 3.77
+   * - 0.85
+     - 9.37
+     - 3.87
+
+The halves are coupled at 0.5, and the tail was raised to 35.9 mA within the power limit, which gave 10.19 dBm at ss_hot.
 
 Open rows
 ---------
 
-Each attempt changed the circuit, was run with the sparam and compression testbenches, and was judged on gain and compression together. The design budget had put the output 1 dB compression point at ss_hot exactly at the limit, and the gain at ss_hot at 14 dB on the schematic. Neither was reached.
+Each attempt changed the circuit, was run with the sparam and compression testbenches, and was judged on gain and compression together. The design budget had put the output 1 dB compression point at ss_hot exactly at the limit.
 
 Gain and output compression at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias currents are fixed by the 100 uA reference, so the gm of the balun and of the pair falls with temperature, and the lowest gain sits at ss_hot at 2.2 GHz. At ss_hot the compression is shared by the balun (-0.41 dB at the crossing) and the output stage (-0.76 dB), and the gain falls gradually from -10 dBm of input on. The drains reach the triode edge of MOPC only near the crossing. The attempts below are on the revision 2 schematic (commit 92607f4 with only the transformer changed); stress is the largest gate-to-drain voltage of MOPC and MONC at ff_cold, 3 dB past compression.
+The bias currents are fixed by the 100 uA reference, so the gm of the balun and of the pair falls with temperature, and the lowest gain and compression sit at ss_hot. There the balun and the output stage share the compression almost equally at the crossing. The attempts below were on the revision 2 schematic with wire estimates (commit 92607f4 with only the transformer changed); stress is the largest gate-to-drain voltage of MOPC and MONC at ff_cold, 3 dB past compression.
 
 .. list-table::
    :header-rows: 1
@@ -98,14 +119,16 @@ The bias currents are fixed by the 100 uA reference, so the gm of the balun and 
      - 8.36 / 10.56
      - 4.23
    * - 4
-     - 24 nH primary, halves coupled 0.7 (as built)
+     - 24 nH primary, halves coupled 0.7
      - 13.86 / 11.44
      - 7.86 / 10.58
      - 3.35
 
-A transformer designed alone for 194 + j95 ohm between the drains (14.4 nH primary, 12.5 nH secondary, 0.7 pF a drain) gave 11.09 dB of lowest gain at tt in the whole driver, under the row at the typical corner, and was not kept. Changes outside the transformer were tried on earlier steps of the revision 2 schematic with the transformer of attempt 2, and not kept: MOP at 200 um (lowest gain 11.85 dB at tt) and 400 um (13.54 dB), the balun currents raised 30% with the tail lowered to keep the power (ss_hot gain 11.57 dB, S11 -11.6 dB, and MCGC left saturation at ss_hot), and a 300 ohm balun load (ss_hot gain 11.11 dB with a smaller drain MIM). The 150 to 200 ohm, nearly real drain impedance of the plan was not kept, because every design near it lost gain and compression at once (attempt 1). The transformer as built presents 313 + j54 ohm at 1.9 GHz with 0.6 pF a drain (transformer testbench). The rows gain, op1db and gain_1g9 stay open with these figures.
+A transformer designed alone for 194 + j95 ohm between the drains (14.4 nH primary, 12.5 nH secondary, 0.7 pF a drain) gave 11.09 dB of lowest gain at tt in the whole driver, under the row at the typical corner, and was not kept. Changes outside the transformer were tried on earlier steps of the revision 2 schematic with the transformer of attempt 2, and not kept: MOP at 200 um (lowest gain 11.85 dB at tt) and 400 um (13.54 dB), the balun currents raised 30% with the tail lowered to keep the power (ss_hot gain 11.57 dB, S11 -11.6 dB, and MCGC left saturation at ss_hot), and a 300 ohm balun load (ss_hot gain 11.11 dB with a smaller drain MIM). The 150 to 200 ohm, nearly real drain impedance of the plan was not kept, because every design near it lost gain and compression at once (attempt 1).
 
-Output cascode stress at ff_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once the core was drawn, the extracted drain capacitance (about 90 fF a drain) moved the transformer's tuning down and raised its impedance, and with a 275 ohm balun load (the most that keeps MCGC in saturation at ss_hot) and the tail at 35.9 mA the extracted core meets the gain (12.31 dB) and the compression point (10.17 dBm) at ss_hot. The schematic, now without wire estimates, still misses both there (11.77 dB and 8.44 dBm on commit 5a6122c). Both rows are judged on the extracted core. The project's own gain_1g9 row (18 dB at 1.9 GHz) stays open at 16.14 dB at tt on the extracted core.
 
-VBOC follows the stack, not the supply, so at ff_cold (3.6 V) it is 2.42 V while the drains peak near 5.8 V 3 dB past compression. The only transformer that held the stress under 3.3 V (attempt 1) lost 1.4 dB of gain and 1 dB of compression at ss_hot. The row stays open at 3.35 V.
+Output cascode stress
+~~~~~~~~~~~~~~~~~~~~~
+
+VBOC follows the stack, not the supply, so at ff_cold (3.6 V) it is 2.42 V while the drains peak near 6.8 V 3 dB past compression on the extracted core, and the gate-to-drain voltage of MOPC reaches 4.39 V against the 3.3 V rating (3.91 V at tt, 3.52 V at ss_cold). The only transformer that held the stress under 3.3 V (attempt 1) lost 1.4 dB of gain and 1.1 dB of compression at ss_hot, where both rows of the specification bind. Raising VBOC at the high supply would make it a drop from VDD, which the second review ruled out. The cascode_vgd row stays open with these figures.

@@ -2,68 +2,87 @@
 
 A wideband active-balun PA driver, a hard RF macro for the NB-IoT radio of a wearable patient monitor, on IHP SG13G2 with sg13_hv MOS only. It takes a single-ended 50 ohm input from 0.7 to 2.2 GHz to a balanced 100 ohm output for the external power amplifier, from one supply of 3.0 to 3.6 V over -20 to 85 C. Every figure is untrimmed.
 
-The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network. A current mirror fed with 100 uA at IREF makes every bias line.
+The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes.
 
 ```
-             +--------------------------- balun_core ----------------------------+
- RFIN --+-Cin-+-- MCG (common gate) -- MCGC -- RLP -- BALP --Cc-- GP -- MOP -- MOPC -- DP --+
- 50 ohm |     |   sink MSRC                                                          |     |
-       RSH    +-Cs-- MCS (common source) -- MCSC -- RLN -- BALN --Cc-- GN -- MON -- MONC -- DN --+-- balun_xfmr -- OUTP
-        |          tail MTAIL, RC from DP to GP and DN to GN, damping from GP and GN to VBOUT  |   (lumped)     OUTN
-       VSS    +------------------------------------------------------------------------+  centre tap to VDD
- IREF -- balun_bias (current mirror) -- VBCG VBCS VBCAS VBOUT VBTAIL VBSRC
+             +------------------------------ balun_core (drawn) ---------------------------------+
+ RFIN --+-Cin-+-- MCG (VBCG) -- MCGC (VBCAS) -- RLP -- BALP --Cc-- GP -- MOP -- MOPC (VBOC) -- DP --+-- balun_xfmr -- OUTP
+ 50 ohm |     |   sink MSRC (VBSRC)                                                           |  CD |   (lumped)     OUTN
+       RSH    +-Cs-- MCS (VBCS) -- MCSC (VBCSC) -- RLN -- BALN --Cc-- GN -- MON -- MONC (VBOC) -- DN --+   centre tap to VDD
+        |           tail MTAIL (VBTAIL), RC from DP to GP and DN to GN, damping from GP and GN to VBOUT       |
+       VSS    +-------------------------------------------------------------------------------------+
+ IREF -- balun_bias (current mirror, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
 ```
+
+## Pins
+
+| pin | direction | DC level | function |
+|---|---|---|---|
+| RFIN | input | 0 V (1 kohm to VSS behind the DC block) | single-ended 50 ohm RF input |
+| OUTP, OUTN | output | set by the load (floating secondary) | balanced output into 100 ohm differential |
+| IREF | input | 1.12 to 1.37 V | sinks the 100 uA reference current from the bench source |
+| VDD | supply | 3.0 to 3.6 V | 148.7 mW at 3.3 V, 27 C |
+| VSS | ground | 0 V | ground and substrate |
+
+## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | balun_driver | circuit/balun_driver.sp | top level (RFIN OUTP OUTN IREF VDD VSS), included by every testbench |
-| balun_core | circuit/balun_core.sp | balun, output pair, stability and damping networks, bias decoupling |
-| balun_bias | circuit/balun_bias.sp | current mirror from IREF |
-| balun_xfmr | circuit/balun_xfmr.sp | 42 nH centre-tapped primary, 28 nH secondary, coupling 0.75, winding Q 10 at 1.9 GHz |
+| balun_core | circuit/balun_core.sp, layout/balun_core.tcl | balun, output pair, drain MIMs CD, stability and damping networks, bias decoupling; drawn |
+| balun_bias | circuit/balun_bias.sp | current mirror and replica stacks from IREF; stays schematic |
+| balun_xfmr | circuit/balun_xfmr.sp | 24 nH centre-tapped primary, 16 nH secondary, coupling 0.75, winding Q 10 at 1.9 GHz; a model |
+
+The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench). With 0.6 pF a drain it passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains. The primary halves couple at 0.5. A 0.3 pF MIM with a 7 ohm salicided resistor across the secondary is its damping network.
+
+The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 286 by 280 um. The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below, in common-centroid groups mirrored about the line between DP and DN, with RLP and RLN interleaved on the axis and the decoupling MIMs down both edges. DP and DN leave on TopMetal2 at the bottom edge.
 
 ## Results
 
-All figures come from the schematic (transistors with estimated wire capacitance, no layout yet), from `make signoff` on the circuit of commit df7dc6c. The core has not been drawn, so nothing here is from an extracted layout. Rows that are missed stand in signoff/pending.
+Figures come from `signoff sim` runs of each testbench at each corner on commit 3bbd5d1 (the extracted core, with the bias as schematic and the transformer as its model) and, in the schematic column, the same runs with `--schematic`. The schematic no longer carries estimated wire capacitance, so it is lighter than the layout. The whole sign-off (`make check`, both configurations) is the CI run. Rows that are missed stand in signoff/pending.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| lowest gain, 0.7 to 2.2 GHz | at least 12 dB | 15.59 | 11.55 (missed) | 15.91 | 17.48 |
-| highest S11, 0.7 to 2.2 GHz | at most -8 dB | -13.77 | -12.72 | -14.10 | -13.73 |
-| lowest Mu1, 10 MHz to 10 GHz | above 1 | 1.049 | 1.062 | 1.052 | 1.041 |
-| lowest Mu2, 10 MHz to 10 GHz | above 1 | 1.115 | 1.108 | 1.107 | 1.124 |
-| output 1 dB compression at 1.9 GHz | at least 10 dBm | 7.51 (missed) | 5.34 (missed) | 7.49 (missed) | 8.04 (missed) |
-| power-added efficiency at compression (stretch) | at least 10% | 3.9 | | | |
-| amplitude imbalance, worst of 20 mismatch samples | at most 1 dB | 1.23 (missed) | 1.16 (missed) | 1.20 (missed) | 1.33 (missed) |
-| phase error, worst of 20 mismatch samples | at most 10 deg | 2.3 | 2.2 | 4.3 | 3.5 |
-| envelope residual 10 to 100 ns after a burst | at most 2% | 0.02 | 0.02 | 0.02 | 0.03 |
-| quiescent power | at most 150 mW | 139.2 | | | |
-| gain of a -25 dBm 1.9 GHz tone after power-up | at least 12 dB | 16.01 | 12.19 | 16.36 | 17.88 |
-| gain at 1.9 GHz (own row) | at least 18 dB | 16.05 (missed) | 12.26 (missed) | 16.42 (missed) | 17.91 (missed) |
+| row | limit | corner | schematic | extracted core |
+|---|---|---|---|---|
+| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.62 | 14.37 |
+| | | ss_hot | 11.92 (missed) | 12.31 |
+| | | ss_cold | 15.56 | 15.60 |
+| | | ff_cold | 15.54 | 15.32 |
+| highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst, ss_hot | -12.88 | -9.15 |
+| lowest Mu1 / Mu2, 10 MHz to 10 GHz | above 1 | worst | 1.052 / 1.107 | 1.052 / 1.107 |
+| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 10.11 | 11.64 |
+| | | ss_hot | 8.46 (missed) | 10.18 |
+| | | ss_cold | 9.86 (missed) | 11.49 |
+| | | ff_cold | 10.42 | 11.94 |
+| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.7 | 9.5 (missed, stretch) |
+| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | tt | | 0.48 |
+| phase error, worst of 20 mismatch samples (deg) | at most 10 | tt | | 1.8 |
+| envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst, ff_cold | | 0.017 |
+| quiescent power (mW) | at most 150 | tt | 148.7 | 148.7 |
+| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | worst, ss_hot | | 13.62 |
+| gain at 1.9 GHz, own row (dB) | at least 18 | tt | 15.76 (missed) | 16.14 (missed) |
+| output cascode Vgd 3 dB past compression (V), own row | at most 3.3 | tt | 3.36 (missed) | 3.91 (missed) |
+| | | ss_hot | 2.43 | 2.92 |
+| | | ss_cold | 2.97 | 3.54 (missed) |
+| | | ff_cold | 3.91 (missed) | 4.39 (missed) |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. With no mismatch the amplitude imbalance is 0.6 to 0.9 dB and the phase error under 3 degrees.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. The extracted core meets every locked transistor row at the four corners. On the schematic the lowest gain and the compression point miss at ss_hot, because the extracted drain capacitance (about 90 fF a drain against none on the schematic) moves the transformer's tuning down and raises its impedance.
 
-The compression testbench also prints the lowest drain voltage and the largest gate-to-drain and drain-to-source voltages of the output cascodes over the whole sweep, which ends at 0 dBm of available input power, 7 to 8 dB past compression.
+The output cascodes' gate-to-drain voltage 3 dB past compression is over their 3.3 V rating at tt, ss_cold and ff_cold, where the drains peak near 6.8 V (ff_cold). The largest drain-to-source voltage there is 5.4 V. The drain junctions see at most that voltage to the substrate. The balance at the other corners and the crossings of the ranges are in doc/crossings.rst, and the design failures and attempts in doc/failures.rst.
 
-| corner | lowest drain voltage | largest Vgd of MOPC, MONC | largest Vds of MOPC, MONC |
-|---|---|---|---|
-| tt | 1.17 V | 4.52 V | 5.54 V |
-| ss_hot | 1.23 V | 3.09 V | 4.28 V |
-| ss_cold | 0.93 V | 4.47 V | 5.47 V |
-| ff_cold | 1.23 V | 5.39 V | 6.30 V |
-
-CPU time of one run at tt, ngspice on one thread: sparam 2.6 s, balance 2.2 s a sample, compression 65 to 69 s, burst 15 s, quiescent 4 s, function 10 s. A whole `make signoff` took 85 s on 8 cores (7.4 CPU minutes).
+CPU time of one run on the extracted core, ngspice on one thread: sparam 4.9 s, balance 1.6 s a sample, compression 630 to 670 s, burst 110 to 119 s, quiescent 22 s, function 82 to 89 s, transformer 0.8 s. On the schematic the compression testbench takes 45 to 48 s, because Magic extracts every finger as a device (564 transistors against 18). The compression time is over the design budget of 3 minutes a corner.
 
 ## Use
 
-`make sim` simulates the driver at tt and prints its main figures (the function and sparam testbenches). `make check` runs the tests of the measurement code, then `signoff run signoff/balun_driver.toml`, then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner, and `make crossings` runs the sparam and balance testbenches once at the crossings of the ranges that the four corners leave out (results in doc/crossings.rst).
+`make check` runs the tests of the measurement code, draws the core (`make layout`), runs `signoff run` on signoff/balun_core.toml (DRC, LVS, extraction and its one row) and on signoff/balun_driver.toml (every row on the extracted core), then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner. `make crossings` runs the sparam and balance testbenches at the crossings of the ranges that the four corners leave out, and the compression and function testbenches at the two hot ones, and `make headroom` prints the headroom of the signal-path devices on the schematic at the four corners and the four crossings; both are outside CI and recorded in doc/crossings.rst. `make layout-png` redraws doc/balun_core_layout.png.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Netgen, KLayout, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
 | circuit/ | hand-written SPICE, one block a file |
-| benches/ | ngspice testbenches, one a figure group |
-| measure/ | Tcl that turns waveforms into compression, efficiency, burst and tone figures |
+| layout/ | Magic Tcl script that draws balun_core, and the KLayout script of its picture |
+| benches/ | ngspice testbenches, one a figure group, and the configurations of the crossings and the headroom runs |
+| measure/ | Tcl that turns waveforms into compression, stress, efficiency, burst and tone figures |
 | tests/ | tests of measure/ (`tclsh tests/run.tcl`), hand-written bad inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, crossings and the layout picture |
