@@ -54,8 +54,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# magic's log goes to build/layout/magic.log; a missing gds fails the sign-off
 layout:
-	mkdir -p build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/balun_core.tcl
+	mkdir -p build/layout && rm -f build/layout/balun_core.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/balun_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/balun_core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 # the committed doc/balun_core_layout.png, drawn from the gds
 layout-png: layout

@@ -26,6 +26,7 @@ xmsrc in VBSRC VSS VSS sg13_hv_nmos w=300u l=0.6u ng=30
 * common-gate path
 * gm + gmb near 21 mS at 3.9 mA sets the match with rsh
 xmcg cgd VBCG in VSS sg13_hv_nmos w=150u l=0.45u ng=30
+* 100 um cascode, 0.35 V vdsat
 xmcgc BALP VBCAS cgd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 * 80 fF equalises the cascode-node pole with the common-source path
 xceq cgd VSS cap_cmim w=7.3u l=7.3u
@@ -34,12 +35,14 @@ xrlp VDD BALP VSS rppd w=4u l=4.0u
 
 * common-source path
 * 2.75 pF, k = cs/(cs + cin) near 0.86
+* the bottom plates on gcs add about 50 fF to the gate in the layout
 xcs1 in gcs cap_cmim w=30u l=30u
 xcs2 in gcs cap_cmim w=30u l=30u
 * 10 kohm gate feed, corner near 5 MHz with cs
 xrcs gcs VBCS VSS rppd w=0.5u l=19u
 * gm k matches (1 + eta) gm of mcg
 xmcs csd gcs VSS VSS sg13_hv_nmos w=235u l=0.45u ng=47
+* same cascode as the common-gate path
 xmcsc BALN VBCSC csd VSS sg13_hv_nmos w=100u l=0.45u ng=20
 xrln VDD BALN VSS rppd w=4u l=4.0u
 
@@ -58,15 +61,17 @@ xrdp GP VBOUT VSS rppd w=1u l=7.44u
 xrdn GN VBOUT VSS rppd w=1u l=7.44u
 
 * output pair
+* 18 mA a side, 300 um trades gm against the gate capacitance at balp and baln
 xmop sp GP tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
 xmon sn GN tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
 * l 0.6 um for 3.3 V gate to drain, wide for low vdsat at the trough
 xmopc DP VBOC sp VSS sg13_hv_nmos w=600u l=0.6u ng=60
 xmonc DN VBOC sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
-* 34 mA tail, wide for low vdsat since it carries only common mode
+* 36 mA tail, wide for low vdsat since it carries only common mode
 xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=1600u l=0.6u ng=160
 
 * drain tuning
+* 0.22 pF, with the drains' own capacitance about 0.6 pF a drain for the primary
 xcdp DP VSS cap_cmim w=12u l=12u
 xcdn DN VSS cap_cmim w=12u l=12u
 
