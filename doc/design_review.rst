@@ -86,7 +86,7 @@ After the first cut
    * - A1
      - The output cascode gate was a drop of 0.32 V below VDD, which at ss_hot left MOP 0.1 V above saturation and cost most of the gain there.
      - high
-     - VBOC is its own line from a replica of MOPC on a diode level that follows the threshold and overdrive of the stack below it (2.42 V at ff_cold, 2.83 V at ss_hot). Every cascode gate is ground-referenced. MOP keeps 0.13 to 0.20 V above saturation at every corner and crossing (schematic).
+     - VBOC is its own line from a replica of MOPC on a diode level that follows the threshold and overdrive of the stack below it (2.42 V at ff_cold, 2.83 V at ss_hot). Every cascode gate is ground-referenced. MOP keeps 0.10 to 0.20 V above saturation at every corner and crossing (schematic, `make headroom`).
      - `make headroom`; sparam gain rows
    * - A2
      - The first-cut transformer presented about 570 ohm at 1.9 GHz and passed about half the power, so the drains swung to 5.3 V at +7.5 dBm.
@@ -101,7 +101,7 @@ After the first cut
    * - A4
      - Devices sat at the saturation edge (the tail 16 mV above at ff, 85 C, 3.0 V).
      - medium
-     - A headroom testbench prints Vds minus the saturation voltage of the ten signal-path devices. The smallest is 0.11 V (the tail at ff, 85 C, 3.0 V) over the four corners and four crossings (schematic).
+     - A headroom testbench prints Vds minus the saturation voltage of the ten signal-path devices. The smallest is 0.105 V (MOP at ss_hot) over the four corners and four crossings (schematic).
      - `make headroom`, recorded in doc/crossings.rst
    * - A5
      - The stress figures were taken at the end of a sweep 7 to 8 dB past compression, which described no operating condition.
@@ -116,7 +116,7 @@ After the first cut
    * - A7
      - The drain-to-gate RC (5 kohm, 15 fF) cost 1.3 dB at 1.9 GHz while the lowest Mu sat at the analysis edges.
      - medium
-     - 20 kohm and 6 fF, the smallest MIM the generator draws. Mu1 and Mu2 are the same with and without the network (1.052 and 1.114 at tt).
+     - 20 kohm and 6 fF, the smallest MIM the generator draws. Mu1 and Mu2 were the same with and without the network on the schematic (1.052 and 1.114 at tt).
      - sparam testbench
    * - B1
      - A transformer tuned near 1.1 GHz with 2 pF across the secondary would pass only 36% at 1.9 GHz.
@@ -126,7 +126,7 @@ After the first cut
    * - B2
      - The balun compresses first at ss_hot, because the common-gate device carries as much signal as bias current.
      - high
-     - The compression testbench prints each stage's share at the crossing. On the extracted core at ss_hot the balun gives -0.62 dB and the output stage -0.66 dB at the crossing, and op1db is +10.2 dBm.
+     - The compression testbench prints each stage's share at the crossing. On the extracted core at ss_hot the balun gives -0.64 dB and the output stage -0.65 dB at the crossing, and op1db is +10.17 dBm.
      - compression testbench
    * - B3
      - With VBOC near 2.2 V MOP has no margin at ss_hot, and +10 dBm at ss_hot has none on paper.

@@ -34,7 +34,7 @@ MCS is wider than MCG, so the cascode node of the common-source path carried mor
 Mu1 resting on rounding at 10 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The secondary tuning capacitor shorts the output at 10 GHz, so |S22| approached 1 and Mu1 read 1.002. A salicided poly resistor in series with that capacitor gives the output some loss there, and Mu1 stays at 1.05.
+The secondary capacitor shorts the output at 10 GHz, so |S22| approached 1 and Mu1 read 1.002. A salicided poly resistor in series with that capacitor gives the output some loss there, and Mu1 stays at 1.05.
 
 Revision 2
 ----------
@@ -52,7 +52,7 @@ A 4.2 um single-finger tail replica gave 31.9 mA in a tail of 10 um fingers wher
 Output pair at the saturation edge across the passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the tail node set by a poly resistor in the pair's replica and VBOC set by a diode level, the two moved apart when transistors and passives went opposite ways. MOP kept 7 mV above saturation at ff, -20 C, 3.6 V with worst-case passives. Both levels now come from diodes, so the margin of MOP stays between 0.13 and 0.20 V at every corner and crossing (`make headroom`).
+With the tail node set by a poly resistor in the pair's replica and VBOC set by a diode level, the two moved apart when transistors and passives went opposite ways. MOP kept 7 mV above saturation at ff, -20 C, 3.6 V with worst-case passives. Both levels now come from diodes, so the margin of MOP stays between 0.10 and 0.20 V at every corner and crossing (`make headroom`, commit 5a6122c).
 
 VBOC feed in triode at 3.0 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

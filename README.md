@@ -33,43 +33,44 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
 | balun_bias | circuit/balun_bias.sp | current mirror and replica stacks from IREF; stays schematic |
 | balun_xfmr | circuit/balun_xfmr.sp | 24 nH centre-tapped primary, 16 nH secondary, coupling 0.75, winding Q 10 at 1.9 GHz; a model |
 
-The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench). With 0.6 pF a drain it passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains. The primary halves couple at 0.5. A 0.3 pF MIM with a 7 ohm salicided resistor across the secondary is its damping network.
+The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench). With 0.6 pF a drain it passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains. The primary halves couple at 0.5. The secondary capacitor, a 0.3 pF MIM, sits across the secondary in series with its damping resistor of salicided poly.
 
 The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 286 by 280 um. The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below, in common-centroid groups mirrored about the line between DP and DN, with RLP and RLN interleaved on the axis and the decoupling MIMs down both edges. DP and DN leave on TopMetal2 at the bottom edge.
 
 ## Results
 
-Figures come from `signoff sim` runs of each testbench at each corner on commit 3bbd5d1 (the extracted core, with the bias as schematic and the transformer as its model) and, in the schematic column, the same runs with `--schematic`. The schematic no longer carries estimated wire capacitance, so it is lighter than the layout. The whole sign-off (`make check`, both configurations) is the CI run. Rows that are missed stand in signoff/pending.
+The extracted figures come from the whole sign-off run (`make check`, the CI command) on commit f30e588, with the core extracted from its layout, the bias as schematic and the transformer as its model. The schematic figures come from `signoff sim` runs of the same testbenches with `--schematic` on commit 5a6122c, whose circuit is the same. The schematic no longer carries estimated wire capacitance, so it is lighter than the layout. Rows that are missed stand in signoff/pending.
 
 | row | limit | corner | schematic | extracted core |
 |---|---|---|---|---|
-| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.62 | 14.37 |
-| | | ss_hot | 11.92 (missed) | 12.31 |
-| | | ss_cold | 15.56 | 15.60 |
-| | | ff_cold | 15.54 | 15.32 |
-| highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst, ss_hot | -12.88 | -9.15 |
+| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.55 | 14.31 |
+| | | ss_hot | 11.77 (missed) | 12.31 |
+| | | ss_cold | 15.46 | 15.54 |
+| | | ff_cold | 15.47 | 15.26 |
+| highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst | -12.74 (ff_cold) | -9.15 (ss_hot) |
 | lowest Mu1 / Mu2, 10 MHz to 10 GHz | above 1 | worst | 1.052 / 1.107 | 1.052 / 1.107 |
-| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 10.11 | 11.64 |
-| | | ss_hot | 8.46 (missed) | 10.18 |
-| | | ss_cold | 9.86 (missed) | 11.49 |
-| | | ff_cold | 10.42 | 11.94 |
-| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.7 | 9.5 (missed, stretch) |
-| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | tt | | 0.48 |
-| phase error, worst of 20 mismatch samples (deg) | at most 10 | tt | | 1.8 |
+| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 10.08 | 11.63 |
+| | | ss_hot | 8.44 (missed) | 10.17 |
+| | | ss_cold | 9.83 (missed) | 11.46 |
+| | | ff_cold | 10.37 | 11.93 |
+| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.6 | 9.4 (missed, stretch) |
+| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | tt / ss_hot / ss_cold / ff_cold | | 0.48 / 0.60 / 0.52 / 0.62 |
+| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst, ff_cold | | 2.35 |
 | envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst, ff_cold | | 0.017 |
 | quiescent power (mW) | at most 150 | tt | 148.7 | 148.7 |
-| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | worst, ss_hot | | 13.62 |
-| gain at 1.9 GHz, own row (dB) | at least 18 | tt | 15.76 (missed) | 16.14 (missed) |
-| output cascode Vgd 3 dB past compression (V), own row | at most 3.3 | tt | 3.36 (missed) | 3.91 (missed) |
-| | | ss_hot | 2.43 | 2.92 |
-| | | ss_cold | 2.97 | 3.54 (missed) |
-| | | ff_cold | 3.91 (missed) | 4.39 (missed) |
+| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | | 16.03 / 13.50 |
+| transformer efficiency at 1.9 GHz (%), own row | at least 60 | worst, ss_hot | 60.6 (model) | 60.6 (model) |
+| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 15.67 / 12.97 (missed) | 16.07 / 13.55 (missed) |
+| output cascode Vgd 3 dB past compression (V), own row | at most 3.3 | tt | 3.34 (missed) | 3.88 (missed) |
+| | | ss_hot | 2.41 | 2.90 |
+| | | ss_cold | 2.95 | 3.52 (missed) |
+| | | ff_cold | 3.89 (missed) | 4.36 (missed) |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. The extracted core meets every locked transistor row at the four corners. On the schematic the lowest gain and the compression point miss at ss_hot, because the extracted drain capacitance (about 90 fF a drain against none on the schematic) moves the transformer's tuning down and raises its impedance.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. The extracted core meets every locked transistor row at the four corners. On the schematic the lowest gain misses at ss_hot and the compression point at ss_hot and ss_cold, because the extracted drain capacitance (about 90 fF a drain) moves the transformer's tuning down and raises its impedance. At ss_hot the balun and the output stage share the compression at the crossing (-0.64 dB and -0.65 dB), while at the other corners the output stage takes most of it.
 
-The output cascodes' gate-to-drain voltage 3 dB past compression is over their 3.3 V rating at tt, ss_cold and ff_cold, where the drains peak near 6.8 V (ff_cold). The largest drain-to-source voltage there is 5.4 V. The drain junctions see at most that voltage to the substrate. The balance at the other corners and the crossings of the ranges are in doc/crossings.rst, and the design failures and attempts in doc/failures.rst.
+The output cascodes' gate-to-drain voltage 3 dB past compression is over their 3.3 V rating at tt, ss_cold and ff_cold, where the drains peak near 6.8 V (ff_cold). The largest drain-to-source voltage of MOPC and MONC there is 5.4 V, and the drain junctions see at most the 6.8 V peak to the substrate. The balance at the crossings of the ranges and the headroom of every signal-path device are in doc/crossings.rst, and the design failures and the attempts on the open rows in doc/failures.rst.
 
-CPU time of one run on the extracted core, ngspice on one thread: sparam 4.9 s, balance 1.6 s a sample, compression 630 to 670 s, burst 110 to 119 s, quiescent 22 s, function 82 to 89 s, transformer 0.8 s. On the schematic the compression testbench takes 45 to 48 s, because Magic extracts every finger as a device (564 transistors against 18). The compression time is over the design budget of 3 minutes a corner.
+CPU time of one run on the extracted core, ngspice on one thread, from `signoff sim` runs on commit 5b46c70 (the final circuit but for a wider tail level diode, 160 um against 120 um): sparam 4.9 s, balance 1.6 s a sample, compression 630 to 670 s, burst 110 to 119 s, quiescent 22 s, function 82 to 89 s, transformer 0.8 s. The whole CI run took 17 minutes on 8 cores (1020 s wall, a fresh clone with an empty HOME). On the schematic the compression testbench takes 45 to 48 s, because Magic extracts every finger as a device (500 transistors against 10 in the core's schematic). The compression time is over the design budget of 3 minutes a corner.
 
 ## Use
 
