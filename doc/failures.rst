@@ -47,7 +47,7 @@ MCG was first narrowed to 100 um at 3.9 mA to cut the input capacitance. Its gm 
 Tail current set by a narrow replica
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A 4.2 um single-finger tail replica gave 31.9 mA in a tail of 10 um fingers where 38 mA was expected from the width ratio. Every replica that sets a current (tail, sink, common-source device) is now one finger of its device at the same finger width, and the tail reads 34.7 mA at tt.
+A 4.2 um single-finger tail replica gave 31.9 mA in a tail of 10 um fingers where 38 mA was expected from the width ratio. Every replica that sets a current (tail, sink, common-source device) is now one finger of its device at the same finger width, and the tail then read 34.7 mA at tt (it was raised to 35.9 mA later, see below).
 
 Output pair at the saturation edge across the passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
