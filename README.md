@@ -33,7 +33,7 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
 | balun_bias | circuit/balun_bias.sp | current mirror and replica stacks from IREF; stays schematic |
 | balun_xfmr | circuit/balun_xfmr.sp | 24 nH centre-tapped primary, 16 nH secondary, coupling 0.75, winding Q 10 at 1.9 GHz; a model |
 
-The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench). With 0.6 pF a drain it passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains. The primary halves couple at 0.5. The secondary capacitor, a 0.3 pF MIM, sits across the secondary in series with its damping resistor of salicided poly.
+The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench at tt on commit 5a6122c, model). With 0.6 pF a drain it passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains. The primary halves couple at 0.5. The secondary capacitor, a 0.3 pF MIM, sits across the secondary in series with its damping resistor of salicided poly.
 
 The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 286 by 280 um. The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below, in common-centroid groups mirrored about the line between DP and DN, with RLP and RLN interleaved on the axis and the decoupling MIMs down both edges. DP and DN leave on TopMetal2 at the bottom edge.
 
