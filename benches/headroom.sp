@@ -26,6 +26,7 @@ rcm cm 0 25
 .save @n.xdut.xcore.xmon.nsg13_hv_nmos[vds] @n.xdut.xcore.xmon.nsg13_hv_nmos[vdss]
 .save @n.xdut.xcore.xmopc.nsg13_hv_nmos[vds] @n.xdut.xcore.xmopc.nsg13_hv_nmos[vdss]
 .save @n.xdut.xcore.xmonc.nsg13_hv_nmos[vds] @n.xdut.xcore.xmonc.nsg13_hv_nmos[vdss]
+.save v(xdut.vboc) v(iref) @n.xdut.xcore.xmtail.nsg13_hv_nmos[ids]
 .tran 1n 3u
 
 .control
@@ -62,6 +63,19 @@ foreach device msrc mcg mcgc mcs mcsc mtail mop mon mopc monc
     end
   end
 end
+* bias at the end
+let vboc_v = v(xdut.vboc)[last]
+let iref_v = v(iref)[last]
+let tail_ma = 1000*@n.xdut.xcore.xmtail.nsg13_hv_nmos[ids][last]
+foreach figure vboc_v iref_v tail_ma
+  let value = $figure
+  if abs(value) < 1e30
+    echo "$figure = $&value"
+  else
+    echo "error: $figure not measured"
+  end
+end
+
 if failures = 0
   echo "headroom_min_v = $&headroom_min_v"
   echo "smallest headroom: $smallest"

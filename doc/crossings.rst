@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The four corners of the specification leave out some combinations that its ranges allow: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors at the hot-slow and cold-fast ends. The driver was run once at these crossings by `make crossings`, with no mismatch, on the extracted core of commit 5a6122c (benches/crossings.toml, which repeats the specification's limits for these rows). The headroom of the signal-path devices was run by `make headroom` on the schematic of the same commit, at the crossings and at the four corners. Neither is part of CI.
+The four corners of the specification leave out some combinations that its ranges allow: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors at the hot-slow and cold-fast ends. The driver was run once at these crossings by `make crossings` (its compression runs repeated by `signoff sim` on the same configuration after a clash of run folders), with no mismatch, on the extracted core of commit 5a6122c (benches/crossings.toml, which repeats the specification's limits for these rows). The headroom of the signal-path devices was run by `make headroom` on the schematic of the same commit, at the crossings and at the four corners. Neither is part of CI.
 
 .. list-table::
    :header-rows: 1

@@ -18,12 +18,12 @@ Before the first cut
    * - 1
      - The balance condition left out the body transconductance of the common-gate device and the divider of the coupling capacitor into the common-source device. With gmb/gm near 0.2 and a 2 pF coupling capacitor the planned sizes gave 0.6 to 1.8 dB of amplitude error at tt.
      - high
-     - Sized from gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, with 2.75 pF of coupling capacitance into MCS, and trimmed on the balance testbench with no mismatch at the corners and crossings (MCS at 230 um). An 80 fF capacitor on the common-gate cascode node matches its pole to the common-source path.
+     - Sized from gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, with 2.75 pF of coupling capacitance into MCS, and trimmed on the balance testbench with no mismatch at the corners and crossings (MCS at 235 um). An 80 fF capacitor on the common-gate cascode node matches its pole to the common-source path.
      - balance testbench, 20 mismatch samples at every corner
    * - 2
      - A current imbalance of the balun is common mode, and the output pair rejects common mode, so the imbalance is magnified at BALP and BALN by the ratio of common-mode to differential impedance there.
      - high
-     - 2 kohm damping resistors from GP and GN to the decoupled VBOUT. Halving them changed the largest error by under 0.05 dB on the schematic, so they were kept.
+     - 2 kohm damping resistors from GP and GN to the decoupled VBOUT. Halving them moved the largest error with no mismatch by under 0.04 dB at every corner (balance testbench, schematic of commit 11bf301 with only that change), so they were kept.
      - balance testbench
    * - 3
      - The output branch stacks three devices and the half winding drops DC, so at 3.0 V and ss_hot the planned swing clipped near +9.7 dBm.
@@ -86,7 +86,7 @@ After the first cut
    * - A1
      - The output cascode gate was a drop of 0.32 V below VDD, which at ss_hot left MOP 0.1 V above saturation and cost most of the gain there.
      - high
-     - VBOC is its own line from a replica of MOPC on a diode level that follows the threshold and overdrive of the stack below it (2.42 V at ff_cold, 2.83 V at ss_hot). Every cascode gate is ground-referenced. MOP keeps 0.10 to 0.20 V above saturation at every corner and crossing (schematic, `make headroom`).
+     - VBOC is its own line from a replica of MOPC on a diode level that follows the threshold and overdrive of the stack below it (2.42 V at ff_cold, 2.83 V at ss_hot, headroom testbench). Every cascode gate is ground-referenced. MOP keeps 0.10 to 0.20 V above saturation at every corner and crossing (schematic, `make headroom`).
      - `make headroom`; sparam gain rows
    * - A2
      - The first-cut transformer presented about 570 ohm at 1.9 GHz and passed about half the power, so the drains swung to 5.3 V at +7.5 dBm.
@@ -111,12 +111,12 @@ After the first cut
    * - A6
      - At the hot crossings with best-case passives the amplitude error was 1.9 to 2.0 dB with no mismatch, because MCS sat 0.05 V above saturation under a cascode on VBCG.
      - high
-     - MCS and MCSC have their own replica stack (VBCS, VBCSC), and MCS keeps 0.54 V or more above saturation. The nominal error is under 0.5 dB at the four corners; at the crossings see doc/crossings.rst.
+     - MCS and MCSC have their own replica stack (VBCS, VBCSC), and MCS keeps 0.54 V or more above saturation. With no mismatch the largest error on the extracted core is 0.35 dB (ff_cold) at the four corners and 0.49 dB at the crossings (doc/crossings.rst). The schematic, which has no wire estimates, reads up to 0.94 dB at ss_hot, so the balance is judged on the extracted core.
      - balance testbench at the crossings (`make crossings`); `make headroom`
    * - A7
      - The drain-to-gate RC (5 kohm, 15 fF) cost 1.3 dB at 1.9 GHz while the lowest Mu sat at the analysis edges.
      - medium
-     - 20 kohm and 6 fF, the smallest MIM the generator draws. Mu1 and Mu2 were the same with and without the network on the schematic (1.052 and 1.114 at tt).
+     - 20 kohm and 6 fF, the smallest MIM the generator draws. Mu1 and Mu2 are the same with and without the network (1.052 and 1.114 at tt, sparam testbench, schematic of commit 11bf301 with only the network removed).
      - sparam testbench
    * - B1
      - A transformer tuned near 1.1 GHz with 2 pF across the secondary would pass only 36% at 1.9 GHz.
@@ -131,7 +131,7 @@ After the first cut
    * - B3
      - With VBOC near 2.2 V MOP has no margin at ss_hot, and +10 dBm at ss_hot has none on paper.
      - high
-     - VBOC from the replica, wide tail and cascodes, the half winding's DC resistance cut to 1.5 ohm, and the tail raised to 35.9 mA within the 150 mW of tt.
+     - VBOC from the replica, wide tail and cascodes, the half winding's DC resistance cut to 1.5 ohm, and the tail raised to 36.2 mA at tt (headroom testbench) within the 150 mW there.
      - compression testbench at ss_hot; `make headroom`
    * - B4
      - The transformer alone does not lift the compression point, because the balun and the pair's input compress together.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the schematic was designed, with its cause and the fix. Figures are from ngspice on the schematic (estimated wire capacitance, no layout) at the corner named. Where a figure comes from a variant of the circuit, the variant is named and was run with the project's own testbench decks (sparam, balance, compression, headroom) on a copy of the schematic with only that change; the rest are `signoff sim` runs on the commit named.
+Each entry is a failure met while the circuit was designed, with its cause and the fix. Figures of the first cut are from its schematic with estimated wire capacitance. Where a figure of revision 2 comes from a variant of the circuit, the variant is named and was run with the project's own testbench decks (sparam, balance, compression, transformer) on a copy of the tree with only that change; the rest are `signoff sim` runs on the commit named. Operating points of variants were read with short .op decks that are not kept, so they are described here without figures.
 
 First cut
 ---------
@@ -29,7 +29,7 @@ With the common-source cascode on the balun's cascode line, MCS worked at 1.4 to
 Phase error from unequal cascode poles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MCS is wider than MCG, so the cascode node of the common-source path carried more capacitance, and the phase error grew to 8 degrees at 2.2 GHz. An 80 fF capacitor on the common-gate cascode node matches the two poles. Without it the phase error at 2.2 GHz was 6.6 degrees at tt on the circuit of commit a0f5ae0, and with it 0.8 degrees (balance testbench, no mismatch).
+MCS is wider than MCG, so the cascode node of the common-source path carried more capacitance, and the phase error grew to 8 degrees at 2.2 GHz. An 80 fF capacitor on the common-gate cascode node matches the two poles. Without it the phase error is 6.4 degrees at tt, and with it 0.9 degrees (balance testbench, no mismatch, schematic of commit 11bf301).
 
 Mu1 resting on rounding at 10 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -42,22 +42,22 @@ Revision 2
 Common-gate path too weak after narrowing MCG
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MCG was first narrowed to 100 um at 3.9 mA to cut the input capacitance. Its gm fell to 13.4 mS (gm + gmb 15.8 mS) while MCS gave 28.6 mS, and BALP read 4 to 5.7 dB below BALN across the band at tt. MCG went back to 150 um (gm + gmb near 21 mS), which also keeps the match.
+MCG was first narrowed to 100 um at 3.9 mA to cut the input capacitance. Its gm fell well under that of MCS, and BALP read 4 to 5.7 dB below BALN across the band at tt. MCG went back to 150 um (gm + gmb near 21 mS by design), which also keeps the match.
 
 Tail current set by a narrow replica
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A 4.2 um single-finger tail replica gave 31.9 mA in a tail of 10 um fingers where 38 mA was expected from the width ratio. Every replica that sets a current (tail, sink, common-source device) is now one finger of its device at the same finger width, and the tail then read 34.7 mA at tt (it was raised to 35.9 mA later, see below).
+A 4.2 um single-finger tail replica gave clearly less tail current than the width ratio promised, because a narrow finger has another threshold than the 10 um fingers of the tail. Every replica that sets a current (tail, sink, common-source device) is now one finger of its device at the same finger width. The tail carries 36.2 mA at tt (headroom testbench).
 
 Output pair at the saturation edge across the passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the tail node set by a poly resistor in the pair's replica and VBOC set by a diode level, the two moved apart when transistors and passives went opposite ways. MOP kept 7 mV above saturation at ff, -20 C, 3.6 V with worst-case passives. Both levels now come from diodes, so the margin of MOP stays between 0.10 and 0.20 V at every corner and crossing (`make headroom`, commit 5a6122c).
+With the tail node set by a poly resistor in the pair's replica and VBOC set by a diode level, the two moved apart when transistors and passives went opposite ways. MOP was left at the edge of saturation at ff, -20 C, 3.6 V with worst-case passives. Both levels now come from diodes, so the margin of MOP stays between 0.10 and 0.20 V at every corner and crossing (`make headroom`, commit 5a6122c).
 
 VBOC feed in triode at 3.0 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_hot VBOC has to reach 2.83 V, and its PMOS feed, at the master's density of 3.1 uA/um, went into triode with 0.21 V across it. VBOC stopped at 2.79 V and MOP kept only 0.05 V above saturation. The PMOS master now runs at 1.6 uA/um, and every copy is twice as wide.
+At ss_hot VBOC has to reach 2.83 V (headroom testbench), and its PMOS feed, at the master's density of 3.1 uA/um, went into triode. VBOC stopped short and left MOP close to saturation. The PMOS master now runs at 1.6 uA/um, and every copy is twice as wide.
 
 Output cascode stress and the coupling of the primary halves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -83,7 +83,7 @@ With the primary halves coupled at 0.5, the common-mode inductance at the centre
      - 9.37
      - 3.87
 
-The halves are coupled at 0.5, and the tail was raised to 35.9 mA within the power limit, which gave 10.19 dBm at ss_hot.
+The halves are coupled at 0.5, and the tail was raised by 3.5% within the power limit, which gave 10.19 dBm at ss_hot.
 
 Open rows
 ---------
@@ -93,7 +93,7 @@ Each attempt changed the circuit, was run with the sparam and compression testbe
 Gain and output compression at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias currents are fixed by the 100 uA reference, so the gm of the balun and of the pair falls with temperature, and the lowest gain and compression sit at ss_hot. There the balun and the output stage share the compression almost equally at the crossing. The attempts below were on the revision 2 schematic with wire estimates (commit 92607f4 with only the transformer changed); stress is the largest gate-to-drain voltage of MOPC and MONC at ff_cold, 3 dB past compression.
+The bias currents are fixed by the 100 uA reference, so the gm of the balun and of the pair falls with temperature, and the lowest gain and compression sit at ss_hot. There the balun and the output stage share the compression almost equally at the crossing. The attempts below were on the revision 2 schematic with wire estimates (commit a0f5ae0 with only the transformer changed); stress is the largest gate-to-drain voltage of MOPC and MONC at ff_cold, 3 dB past compression.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The bias currents are fixed by the 100 uA reference, so the gm of the balun and 
 
 A transformer designed alone for 194 + j95 ohm between the drains (14.4 nH primary, 12.5 nH secondary, 0.7 pF a drain) gave 11.09 dB of lowest gain at tt in the whole driver, under the row at the typical corner, and was not kept. Changes outside the transformer were tried on earlier steps of the revision 2 schematic with the transformer of attempt 2, and not kept: MOP at 200 um (lowest gain 11.85 dB at tt) and 400 um (13.54 dB), the balun currents raised 30% with the tail lowered to keep the power (ss_hot gain 11.57 dB, S11 -11.6 dB, and MCGC left saturation at ss_hot), and a 300 ohm balun load (ss_hot gain 11.11 dB with a smaller drain MIM). The 150 to 200 ohm, nearly real drain impedance of the plan was not kept, because every design near it lost gain and compression at once (attempt 1).
 
-Once the core was drawn, the extracted drain capacitance (about 90 fF a drain) moved the transformer's tuning down and raised its impedance, and with a 275 ohm balun load (the most that keeps MCGC in saturation at ss_hot) and the tail at 35.9 mA the extracted core meets the gain (12.31 dB) and the compression point (10.17 dBm) at ss_hot. The schematic, now without wire estimates, still misses both there (11.77 dB and 8.44 dBm on commit 5a6122c). Both rows are judged on the extracted core. The project's own gain_1g9 row (18 dB at 1.9 GHz) stays open at 16.14 dB at tt on the extracted core.
+Once the core was drawn, the extracted drain capacitance (about 90 fF a drain in the netlist of `signoff extract`) moved the transformer's tuning down and raised its impedance, and with a 275 ohm balun load (the most that keeps MCGC in saturation at ss_hot) and the tail at 36.2 mA the extracted core meets the gain (12.31 dB) and the compression point (10.17 dBm) at ss_hot. The schematic, now without wire estimates, still misses both there (11.77 dB and 8.44 dBm on commit 5a6122c). Both rows are judged on the extracted core. The project's own gain_1g9 row (18 dB at 1.9 GHz) stays open at 16.14 dB at tt on the extracted core.
 
 Output cascode stress
 ~~~~~~~~~~~~~~~~~~~~~

@@ -20,7 +20,7 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
 |---|---|---|---|
 | RFIN | input | 0 V (1 kohm to VSS behind the DC block) | single-ended 50 ohm RF input |
 | OUTP, OUTN | output | set by the load (floating secondary) | balanced output into 100 ohm differential |
-| IREF | input | 1.12 to 1.37 V | sinks the 100 uA reference current from the bench source |
+| IREF | input | 1.12 to 1.37 V (headroom testbench) | sinks the 100 uA reference current from the bench source |
 | VDD | supply | 3.0 to 3.6 V | 148.7 mW at 3.3 V, 27 C |
 | VSS | ground | 0 V | ground and substrate |
 
@@ -66,7 +66,7 @@ The extracted figures come from the whole sign-off run (`make check`, the CI com
 | | | ss_cold | 2.95 | 3.52 (missed) |
 | | | ff_cold | 3.89 (missed) | 4.36 (missed) |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. The extracted core meets every locked transistor row at the four corners. On the schematic the lowest gain misses at ss_hot and the compression point at ss_hot and ss_cold, because the extracted drain capacitance (about 90 fF a drain) moves the transformer's tuning down and raises its impedance. At ss_hot the balun and the output stage share the compression at the crossing (-0.64 dB and -0.65 dB), while at the other corners the output stage takes most of it.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. The extracted core meets every locked transistor row at the four corners. On the schematic the lowest gain misses at ss_hot and the compression point at ss_hot and ss_cold, because the extracted drain capacitance (about 90 fF a drain in the netlist of `signoff extract`) moves the transformer's tuning down and raises its impedance. With no mismatch the schematic reads up to 0.94 dB of amplitude error at ss_hot, against 0.26 dB on the extracted core (balance testbench, commit 11bf301). At ss_hot the balun and the output stage share the compression at the crossing (-0.64 dB and -0.65 dB), while at the other corners the output stage takes most of it.
 
 The output cascodes' gate-to-drain voltage 3 dB past compression is over their 3.3 V rating at tt, ss_cold and ff_cold, where the drains peak near 6.8 V (ff_cold). The largest drain-to-source voltage of MOPC and MONC there is 5.4 V, and the drain junctions see at most the 6.8 V peak to the substrate. The balance at the crossings of the ranges and the headroom of every signal-path device are in doc/crossings.rst, and the design failures and the attempts on the open rows in doc/failures.rst.
 
