@@ -3,7 +3,7 @@ CONFIG := signoff/balun_driver.toml
 CORE_CONFIG := signoff/balun_core.toml
 CORNER ?= tt
 
-.PHONY: check test signoff sim bench crossings headroom body-effect layout layout-png model model-sweep results pending clean plots
+.PHONY: check test signoff sim bench crossings headroom body-effect layout extracted layout-png model model-sweep results pending clean plots xfmr-tolerance
 
 check: test signoff pending
 
@@ -11,23 +11,23 @@ test:
 	tclsh tests/run.tcl
 
 # both configurations run even when the first fails
-signoff: layout model
+signoff: extracted model
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
 # one bench at one corner while designing, e.g. make bench BENCH=sparam CORNER=ss_hot
-bench: layout model
+bench: extracted model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-sim: layout
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) sparam --corner tt
 
 # once, outside CI: the crossings of the ranges, no mismatch
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
-crossings: layout
+crossings: extracted
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in sparam balance; do \
@@ -63,7 +63,7 @@ build/model/balun_driver.osdi: model/balun_driver.va
 
 # outside ci: fits at every corner, then the model alone over the band
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
-model-sweep: layout model
+model-sweep: extracted model
 	mkdir -p build/model/runs
 	status=0; pids=""; \
 	for corner in $(MODEL_CORNERS); do \
@@ -77,7 +77,7 @@ model-sweep: layout model
 # outside ci: every testbench at every corner, schematic and extracted, for the
 # datasheet's results table. signoff sim exits 1 on a missed row, so the table
 # generator judges each run by its logs instead
-results: layout model
+results: extracted model
 	rm -rf build/results && mkdir -p build/results
 	tclsh doc/results.tcl jobs | xargs -P 6 -L 1 sh -c \
 	  '$(SIGNOFF) sim $(CONFIG) $$1 --corner $$2 $$( [ $$0 = schematic ] && echo --schematic ) \
@@ -92,6 +92,12 @@ layout:
 	mkdir -p build/layout && rm -f build/layout/balun_core.gds
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/balun_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s build/layout/balun_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# magic's netlist of the drawn core with each device's fingers merged, which the
+# driver's configuration simulates; balun_core.toml judges magic's own
+extracted: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/balun_core.spice build/extracted/balun_core_merged.spice
 
 # the committed doc/balun_core_layout.png, drawn from the gds
 layout-png: layout
@@ -115,3 +121,8 @@ body-effect:
 # the datasheet curves in doc/plot_*.png, from the runs of make results
 plots:
 	tclsh doc/plots.tcl
+
+# once, outside CI: the transformer tolerance set at ss_hot on the extracted core,
+# each case in its own copy under build/xfmr_tolerance, into doc/xfmr_tolerance.rst
+xfmr-tolerance: extracted
+	SIGNOFF=$(SIGNOFF) tclsh benches/xfmr_tolerance.tcl

@@ -13,13 +13,17 @@ rln outn cm 50
 rcm cm 0 25
 
 * stepped tone
-* steps of 38 periods (20 ns) keep every time in the sidecar exact, because echo prints six digits
-.param freq=1.9g t0=0 tstep=20n steps=36 pref=-30 pin0=-30 pstep=1 cycles=8 rload=100
+* a 200 ns reference, then 1 dB steps of 80 ns from about 12 dB below compression
+* to 3 dB past it and one step beyond. the slowest bias node left recovers in about 16 ns, and
+* holding the steps 160 ns moves the compression point by under 0.05 dB
+* steps of whole periods keep every time in the sidecar exact, because echo prints six digits
+.param freq=1.9g t0=0 tref=200n tstep=80n steps=20 pref=-30 pin0=-17 pstep=1 cycles=8 rload=100
 .include benches/stepped_tone.inc
 
 .save v(src) v(rfin) v(outp) v(outn) i(vdd) v(vdd)
 .save v(xdut.dp) v(xdut.dn) v(xdut.vboc) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.gp) v(xdut.xcore.gn)
-.csparam freq={freq} t0={t0} tstep={tstep} steps={steps} pref={pref} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
+.save v(xdut.xcore.tail)
+.csparam freq={freq} t0={t0} tref={tref} tstep={tstep} steps={steps} pref={pref} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
 .tran {dt} {tstop} 0 {dt}
 
 .control
@@ -37,12 +41,15 @@ let vgp = v(xdut.xcore.gp)
 let vgn = v(xdut.xcore.gn)
 let vdp = v(xdut.dp)
 let vdn = v(xdut.dn)
-let vboc = v(xdut.vboc)
+let vcgp = v(xdut.vboc)
+let vcgn = v(xdut.vboc)
 let vsp = v(xdut.xcore.sp)
 let vsn = v(xdut.xcore.sn)
-wrdata compression.dat vout vin iin pdc vgp vgn vdp vdn vboc vsp vsn
+let vtail = v(xdut.xcore.tail)
+wrdata compression.dat vout vin iin pdc vgp vgn vdp vdn vcgp vcgn vsp vsn vtail
 echo "freq $&freq" > compression.txt
 echo "t0 $&t0" >> compression.txt
+echo "tref $&tref" >> compression.txt
 echo "tstep $&tstep" >> compression.txt
 echo "steps $&steps" >> compression.txt
 echo "pref $&pref" >> compression.txt

@@ -7,14 +7,13 @@ rlp outp cm 50
 rln outn cm 50
 rcm cm 0 25
 
-* reference step at -30 dbm, then -7 to 0 dbm in 1 db steps of 20 ns, to stay
-* within the cpu budget. the bias lines settle slowly after the jump, which
-* puts the compression point about 0.1 db above that of the 36-step sweep
-.param freq=1.9g t0=0 tstep=20n steps=9 pref=-30 pin0=-8 pstep=1 cycles=8 rload=100
+* reference step at -30 dbm, then -7 to 0 dbm in 1 db steps held as long as
+* the compression testbench's, so both read the settled circuit
+.param freq=1.9g t0=0 tref=200n tstep=80n steps=9 pref=-30 pin0=-8 pstep=1 cycles=8 rload=100
 .include benches/stepped_tone.inc
 
 .save v(outp) v(outn)
-.csparam freq={freq} t0={t0} tstep={tstep} steps={steps} pref={pref} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
+.csparam freq={freq} t0={t0} tref={tref} tstep={tstep} steps={steps} pref={pref} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
 .tran {dt} {tstop} 0 {dt}
 
 .control
@@ -26,6 +25,7 @@ let vout = v(outp) - v(outn)
 wrdata steps.dat vout
 echo "freq $&freq" > steps.txt
 echo "t0 $&t0" >> steps.txt
+echo "tref $&tref" >> steps.txt
 echo "tstep $&tstep" >> steps.txt
 echo "steps $&steps" >> steps.txt
 echo "pref $&pref" >> steps.txt

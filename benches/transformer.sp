@@ -60,10 +60,20 @@ let zprimary = v(qp, qn) - zmutual*i(l.xpri.ls)
 let qprimary = imag(zprimary)/real(zprimary)
 let qsecondary = imag(zsecondary)/real(zsecondary)
 
+* efficiency bound that the winding qs and the coupling set
+let coupling = imag(zmutual)/sqrt(imag(zprimary)*imag(zsecondary))
+let coupling_q_product = coupling^2*qprimary*qsecondary
+let bound = 100*coupling_q_product/(1 + sqrt(1 + coupling_q_product))^2
+
+* at a given drain swing the load power goes as the efficiency over re(zdd)
+let efficiency_per_kohm = 1000*efficiency/real(zdd)
+
 let xfmr_eff_0g7_pct = efficiency[0]
 let xfmr_eff_1g24_pct = efficiency[54]
 let xfmr_eff_1g9_pct = efficiency[120]
 let xfmr_eff_2g2_pct = efficiency[150]
+let xfmr_bound_1g9_pct = bound[120]
+let xfmr_eff_per_kohm_1g9 = efficiency_per_kohm[120]
 let xfmr_zdd_re_1g9_ohm = real(zdd[120])
 let xfmr_zdd_im_1g9_ohm = imag(zdd[120])
 let xfmr_zt_0g7_ohm = zt[0]
@@ -78,11 +88,13 @@ let xfmr_q_secondary_0g7 = qsecondary[0]
 let xfmr_q_secondary_1g24 = qsecondary[54]
 let xfmr_q_secondary_1g9 = qsecondary[120]
 let xfmr_q_secondary_2g2 = qsecondary[150]
+let xfmr_coupling_1g9 = coupling[120]
 set figures = ( xfmr_eff_0g7_pct xfmr_eff_1g24_pct xfmr_eff_1g9_pct xfmr_eff_2g2_pct )
-set figures = ( $figures xfmr_zdd_re_1g9_ohm xfmr_zdd_im_1g9_ohm )
+set figures = ( $figures xfmr_bound_1g9_pct xfmr_eff_per_kohm_1g9 xfmr_zdd_re_1g9_ohm xfmr_zdd_im_1g9_ohm )
 set figures = ( $figures xfmr_zt_0g7_ohm xfmr_zt_1g24_ohm xfmr_zt_1g9_ohm xfmr_zt_2g2_ohm )
 set figures = ( $figures xfmr_q_primary_0g7 xfmr_q_primary_1g24 xfmr_q_primary_1g9 xfmr_q_primary_2g2 )
 set figures = ( $figures xfmr_q_secondary_0g7 xfmr_q_secondary_1g24 xfmr_q_secondary_1g9 xfmr_q_secondary_2g2 )
+set figures = ( $figures xfmr_coupling_1g9 )
 
 if abs(frequency[0] - 0.7g) > 1 | abs(frequency[54] - 1.24g) > 1 | abs(frequency[120] - 1.9g) > 1 | abs(frequency[150] - 2.2g) > 1
   echo "error: band points missed"

@@ -29,9 +29,20 @@ xmcsr VBCS VBCS VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 
 * output pair replica at the density of mop
 * the level diode sets the tail node near 0.6 V and follows the threshold
-xmp5 VBOUT pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
-xmo VBOUT VBOUT ro VSS sg13_hv_nmos w=1.8u l=0.45u ng=1
-xmlo ro ro VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12
+* 4 units in, 1 unit leaves through the pmos level diode
+xmp5 vbref pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
+xmo vbref vbref ro VSS sg13_hv_nmos w=1.35u l=0.45u ng=1
+xmlo ro ro VSS VSS sg13_hv_nmos w=90u l=0.45u ng=9
+
+* vbout follower
+* the coupling capacitors hand vbout a common-mode step at every change of
+* drive, so vbout is a pmos follower of the replica, not the replica's own node
+* level diode at the follower's density, a quarter of its width
+xmpl vbg vbg vbref vbref sg13_hv_pmos w=40u l=1u ng=20
+xmnl vbg IREF VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+* 102 uA in weak inversion, about 350 ohm; well on its source as in the diode
+xmpfs VBOUT pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
+xmpf VSS vbg VBOUT VBOUT sg13_hv_pmos w=160u l=1u ng=80
 
 * balun cascode, replica of mcgc on a level diode
 * level sized so that mcg and mcgc share the headroom at 3.0 V

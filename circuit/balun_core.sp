@@ -38,8 +38,9 @@ xrlp VDD BALP VSS rppd w=4u l=4.0u
 * the bottom plates on gcs add about 50 fF to the gate in the layout
 xcs1 in gcs cap_cmim w=30u l=30u
 xcs2 in gcs cap_cmim w=30u l=30u
-* 10 kohm gate feed, corner near 5 MHz with cs
-xrcs gcs VBCS VSS rppd w=0.5u l=19u
+* 3.3 kohm gate feed, about 10 ns with cs so that the gate level recovers
+* quickly from the input node's shift under drive
+xrcs gcs VBCS VSS rppd w=0.5u l=6.2u
 * gm k matches (1 + eta) gm of mcg
 xmcs csd gcs VSS VSS sg13_hv_nmos w=235u l=0.45u ng=47
 * same cascode as the common-gate path

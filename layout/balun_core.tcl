@@ -11,7 +11,7 @@ set tail {10 0.6 40}            ;# xmtail, four groups
 # sizes: poly resistors as {width, length}
 set rsh {1 3.6}                 ;# xrsh
 set rl  {2 4.0}                 ;# xrlp, xrln, two in parallel each
-set rcs {0.5 19}                ;# xrcs
+set rcs {0.5 6.2}               ;# xrcs
 set rd  {1 7.44}                ;# xrdp, xrdn
 set rf  {0.5 38}                ;# xrfp, xrfn
 

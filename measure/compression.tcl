@@ -27,22 +27,49 @@ proc stage_gains {table freq t1 t2} {
     return [list [ratio_db $gates $input balun] [ratio_db $drains $gates "output stage"]]
 }
 
-# drain trough and peak, and output cascode vgd and vds, worst of both sides
+# largest |vgs|, |vgd| and |vds| of each stack device, and the drain trough and peak
+set stack_devices {
+    mop {vgp vsp vtail} mon {vgn vsn vtail} mopc {vcgp vdp vsp} monc {vcgn vdn vsn}
+}
+
 proc stress {table t1 t2} {
-    foreach name {vdp vdn vboc vsp vsn} {
-        set $name [window_values $table $name $t1 $t2]
+    global stack_devices
+    foreach name {vgp vgn vdp vdn vcgp vcgn vsp vsn vtail} {
+        set samples($name) [window_values $table $name $t1 $t2]
     }
-    set drain_min Inf
-    set drain_max -Inf
-    set vgd_max -Inf
-    set vds_max -Inf
-    foreach dp $vdp dn $vdn boc $vboc sp $vsp sn $vsn {
-        set drain_min [expr {min($drain_min, $dp, $dn)}]
-        set drain_max [expr {max($drain_max, $dp, $dn)}]
-        set vgd_max [expr {max($vgd_max, $dp - $boc, $dn - $boc)}]
-        set vds_max [expr {max($vds_max, $dp - $sp, $dn - $sn)}]
+    set drains [concat $samples(vdp) $samples(vdn)]
+    set result [dict create drain_min [tcl::mathfunc::min {*}$drains] drain_max [tcl::mathfunc::max {*}$drains]]
+    dict for {device terminals} $stack_devices {
+        lassign $terminals gate drain source
+        foreach quantity {vgs vgd vds} {
+            set largest($quantity) 0.0
+        }
+        foreach g $samples($gate) d $samples($drain) s $samples($source) {
+            set largest(vgs) [expr {max($largest(vgs), abs($g - $s))}]
+            set largest(vgd) [expr {max($largest(vgd), abs($g - $d))}]
+            set largest(vds) [expr {max($largest(vds), abs($d - $s))}]
+        }
+        foreach quantity {vgs vgd vds} {
+            dict set result ${device}_$quantity $largest($quantity)
+        }
     }
-    return [list $drain_min $drain_max $vgd_max $vds_max]
+    return $result
+}
+
+# stress at an input power, interpolated between the steps around it
+proc stress_at {table schedule pin} {
+    lassign [sweep::locate $schedule $pin] step fraction
+    set low [stress $table {*}[sweep::window $schedule $step]]
+    set high [stress $table {*}[sweep::window $schedule [expr {$step + 1}]]]
+    set result [dict create]
+    dict for {name value} $low {
+        dict set result $name [expr {$value + $fraction * ([dict get $high $name] - $value)}]
+    }
+    return $result
+}
+
+proc worst {values devices quantity} {
+    return [tcl::mathfunc::max {*}[lmap device $devices {dict get $values ${device}_$quantity}]]
 }
 
 proc added_efficiency {table schedule step} {
@@ -67,7 +94,7 @@ measure::main {
     set pstep [dict get $schedule pstep]
     set steps [dict get $schedule steps]
     set table [measure::read_table $data_path]
-    foreach name {vout vin iin pdc vgp vgn vdp vdn vboc vsp vsn} {
+    foreach name {vout vin iin pdc vgp vgn vdp vdn vcgp vcgn vsp vsn vtail} {
         measure::column $table $name
     }
 
@@ -91,25 +118,28 @@ measure::main {
     }
     lassign $compressions balun_compression output_compression
 
-    # stress 3 db past compression
-    set stress_target [expr {$ip1db + 3.0}]
-    set pin0 [dict get $schedule pin0]
-    set stress_step [expr {max(1, int(ceil(($stress_target - $pin0) / $pstep - 1e-9)))}]
-    if {$stress_step >= $steps} {
+    # stack stress at compression and 3 db past it
+    set stress_pin [expr {$ip1db + 3.0}]
+    if {$stress_pin > [sweep::level $schedule [expr {$steps - 1}]]} {
         error "sweep ends at [format %.3f [sweep::level $schedule [expr {$steps - 1}]]] dBm,\
-            short of [format %.3f $stress_target] dBm, 3 dB past the input compression point"
+            short of [format %.3f $stress_pin] dBm, 3 dB past the input compression point"
     }
-    set stress_pin [sweep::level $schedule $stress_step]
-    lassign [stress $table {*}[sweep::window $schedule $stress_step]] drain_min drain_max vgd_max vds_max
+    set at_compression [stress_at $table $schedule $ip1db]
+    set past [stress_at $table $schedule $stress_pin]
 
     # every step, for the datasheet
-    set lines [list "pin_dbm pout_dbm gain_db pae_pct drain_min_v drain_max_v cascode_vgd_max_v cascode_vds_max_v"]
+    set lines [list "pin_dbm pout_dbm gain_db pae_pct drain_min_v drain_max_v cascode_vgd_max_v cascode_vds_max_v\
+        cascode_vgs_max_v pair_vgs_max_v pair_vgd_max_v pair_vds_max_v"]
     for {set step 0} {$step < $steps} {incr step} {
         set pin [sweep::level $schedule $step]
         set gain [lindex $gains $step]
-        lassign [stress $table {*}[sweep::window $schedule $step]] low high vgd vds
-        lappend lines [format "%.3f %.4f %.4f %.4f %.4f %.4f %.4f %.4f" $pin [expr {$pin + $gain}] $gain \
-            [added_efficiency $table $schedule $step] $low $high $vgd $vds]
+        set values [stress $table {*}[sweep::window $schedule $step]]
+        set row [format "%.3f %.4f %.4f %.4f %.4f %.4f" $pin [expr {$pin + $gain}] $gain \
+            [added_efficiency $table $schedule $step] [dict get $values drain_min] [dict get $values drain_max]]
+        foreach {devices quantity} {{mopc monc} vgd {mopc monc} vds {mopc monc} vgs {mop mon} vgs {mop mon} vgd {mop mon} vds} {
+            append row [format " %.4f" [worst $values $devices $quantity]]
+        }
+        lappend lines $row
     }
     set channel [open [file join [file dirname [measure::locate $data_path]] compression_steps.txt] w]
     puts $channel [join $lines \n]
@@ -122,7 +152,19 @@ measure::main {
     measure::print balun_compression_db $balun_compression
     measure::print output_compression_db $output_compression
     measure::print stress_pin_dbm $stress_pin
-    measure::print drain_min_v $drain_min
-    measure::print cascode_vgd_max_v $vgd_max
-    measure::print cascode_vds_max_v $vds_max
+    measure::print drain_min_v [dict get $past drain_min]
+    measure::print drain_max_v [dict get $past drain_max]
+    measure::print cascode_vgd_max_v [worst $past {mopc monc} vgd]
+    measure::print cascode_vds_max_v [worst $past {mopc monc} vds]
+    foreach {suffix values} [list cp $at_compression 3db $past] {
+        foreach device {mop mon mopc monc} {
+            foreach quantity {vgs vgd vds} {
+                measure::print ${device}_${quantity}_${suffix}_v [dict get $values ${device}_$quantity]
+            }
+        }
+    }
+    foreach quantity {vgs vgd vds} {
+        measure::print stack_${quantity}_max_v [expr {max([worst $at_compression {mop mon mopc monc} $quantity],\
+            [worst $past {mop mon mopc monc} $quantity])}]
+    }
 }

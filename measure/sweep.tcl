@@ -2,11 +2,11 @@ source [file join [file dirname [info script]] fundamental.tcl]
 
 namespace eval sweep {}
 
-# step 0 is the small-signal reference at pref, and step k >= 1 sits at
-# pin0 + k*pstep. with pref = pin0 the steps are evenly spaced
+# step 0 is the small-signal reference at pref, held for tref, and step k >= 1
+# sits at pin0 + k*pstep, each held for tstep
 proc sweep::schedule {sidecar} {
     set schedule [dict create]
-    foreach key {freq tstep pstep rload} {
+    foreach key {freq tref tstep pstep rload} {
         dict set schedule $key [measure::positive $sidecar $key]
     }
     foreach key {t0 pref pin0} {
@@ -23,8 +23,8 @@ proc sweep::schedule {sidecar} {
         error "reference step at $pref dBm lies above step 1 at [expr {$pin0 + $pstep}] dBm"
     }
     set span [expr {$cycles / $freq}]
-    if {$span > $tstep} {
-        error "$cycles cycles do not fit in a step of $tstep s"
+    if {$span > $tstep || $span > $tref} {
+        error "$cycles cycles do not fit in a step of [expr {min($tstep, $tref)}] s"
     }
     dict set schedule span $span
     return $schedule
@@ -40,7 +40,7 @@ proc sweep::level {schedule step} {
 # the last cycles of a step
 proc sweep::window {schedule step} {
     dict with schedule {}
-    set t_end [expr {$t0 + ($step + 1) * $tstep}]
+    set t_end [expr {$t0 + $tref + $step * $tstep}]
     return [list [expr {$t_end - $span}] $t_end]
 }
 
@@ -57,6 +57,19 @@ proc sweep::gains {table schedule} {
         lappend gains [expr {[sweep::output_dbm $table $schedule $step] - [sweep::level $schedule $step]}]
     }
     return $gains
+}
+
+# the step below an input power and the fraction of the way to the next, for
+# powers from step 1 on
+proc sweep::locate {schedule pin} {
+    dict with schedule {}
+    set position [expr {($pin - $pin0) / $pstep}]
+    set step [expr {int(floor($position + 1e-9))}]
+    if {$step < 1 || $step >= $steps - 1} {
+        error "[format %.3f $pin] dBm lies outside the steps from\
+            [format %.3f [sweep::level $schedule 1]] to [format %.3f [sweep::level $schedule [expr {$steps - 1}]]] dBm"
+    }
+    return [list $step [expr {max(0.0, $position - $step)}]]
 }
 
 # first fall to 1 db below the step 0 gain, interpolated in input power

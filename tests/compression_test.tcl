@@ -85,6 +85,20 @@ check "compression with no supply power fails" {
     expect_failure $result {supply power .* not positive}
 }
 
+# a reference three steps long; reading the windows as if every step were
+# tstep long would take the gains of other steps
+check "compression after a long reference step" {
+    set gains {12 12 11.9 11.8 11.6 11.4 11.2 10.8 10.3 9.8 9.3 8.8 8.3 7.8}
+    set long [figures [compression_run long_reference $gains {steps 14 tref 12e-9}]]
+    expect_near $long gain_ss_db 12.0 0.01
+    expect_near $long ip1db_dbm -13.5 0.01
+    expect_near $long op1db_dbm -2.5 0.01
+}
+
+check "compression with a reference shorter than the window fails" {
+    expect_failure [compression_run short_reference {12 11 10} {steps 3 tref 1e-9}] {do not fit}
+}
+
 check "compression with a window longer than a step fails" {
     expect_failure [compression_run long_window {12 11 10} {steps 3 cycles 9}] {do not fit}
 }
@@ -93,12 +107,29 @@ check "compression with a fractional step count fails" {
     expect_failure [compression_run fraction {12 11 10} {steps 2.5}] {whole number}
 }
 
-# the gain crosses 11 dB at -13.7 dBm between steps 6 and 7, so stress is
-# taken at step 10 (-10 dBm). there the input swings 0.1 V and, through the
-# default 20 dB of the two stages, the drains 1.0 V differential: 0.6 V on
-# the worse side, 0.4 V on the other. steps 9 and 11 swing 0.89 and 1.12 V,
-# and every settling part 1.5 times its window's
+# the gain crosses 11 dB at -13.7 dBm, 0.3 of the way from step 6 to step 7,
+# so stress 3 dB past compression is taken 0.3 of the way from step 9 (-11
+# dBm) to step 10 (-10 dBm). through the default 20 dB of the two stages the
+# drains swing 10 times the input: 1.0 V differential at step 10, 0.6 V on the
+# worse side. every settling part is 1.5 times its window's
 set stressed {12 12 12 12 11.9 11.7 11.3 10.3 9.5 8.7 7.9 7.1 6.3 5.5}
+
+proc drain_swing {pin} {
+    return [expr {10.0 * sqrt(100.0 * 1e-3 * 10.0 ** ($pin / 10.0))}]
+}
+
+proc between_steps {low high fraction} {
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
+# worse side: gate 2.5 V against a drain at 3.2 V swinging 0.6 of the total
+proc cascode_vgd {swing} {
+    return [expr {3.2 - 2.5 + hypot(0.6 * $swing, 0.2)}]
+}
+
+proc cascode_vds {swing} {
+    return [expr {3.2 - 1.0 + hypot(0.6 * $swing, 0.15)}]
+}
 
 foreach {side nodes} {
     dp {split 0.6 dp 3.2 dn 3.3}
@@ -107,30 +138,81 @@ foreach {side nodes} {
     check "compression stress 3 dB past compression, $side worse" [list apply {{side nodes} {
         global stressed
         set values [figures [compression_run stress_$side $stressed {steps 14} {} $nodes]]
+        set low [drain_swing -11.0]
+        set high [drain_swing -10.0]
         expect_near $values ip1db_dbm -13.7 0.01
-        expect_near $values stress_pin_dbm -10.0 1e-9
-        expect_near $values drain_min_v 2.6 0.003
-        expect_near $values cascode_vgd_max_v [expr {3.2 - 2.5 + hypot(0.6, 0.2)}] 0.003
-        expect_near $values cascode_vds_max_v [expr {3.2 - 1.0 + hypot(0.6, 0.15)}] 0.003
+        expect_near $values stress_pin_dbm -10.7 0.01
+        expect_near $values drain_min_v [between_steps [expr {3.2 - 0.6 * $low}] [expr {3.2 - 0.6 * $high}] 0.3] 0.003
+        expect_near $values cascode_vgd_max_v [between_steps [cascode_vgd $low] [cascode_vgd $high] 0.3] 0.003
+        expect_near $values cascode_vds_max_v [between_steps [cascode_vds $low] [cascode_vds $high] 0.3] 0.003
+        set worse [expr {$side eq "dp" ? "mopc" : "monc"}]
+        set better [expr {$side eq "dp" ? "monc" : "mopc"}]
+        expect_near $values ${worse}_vgd_3db_v [between_steps [cascode_vgd $low] [cascode_vgd $high] 0.3] 0.003
+        expect_near $values ${better}_vgd_3db_v [between_steps [expr {0.8 + hypot(0.4 * $low, 0.2)}] \
+            [expr {0.8 + hypot(0.4 * $high, 0.2)}] 0.3] 0.003
+        expect_near $values ${worse}_vgd_cp_v [between_steps [cascode_vgd [drain_swing -14.0]] \
+            [cascode_vgd [drain_swing -13.0]] 0.3] 0.003
+        expect_near $values stack_vgd_max_v [dict get $values ${worse}_vgd_3db_v] 1e-9
+        expect_near $values stack_vds_max_v [dict get $values ${worse}_vds_3db_v] 1e-9
 
-        # the table's row for step 10 holds the same stress
+        # the table's row for step 10 holds that step's own stress
         set channel [open [scratch_file compression_steps.txt] r]
         set row [lindex [split [string trim [read $channel]] \n] 11]
         close $channel
         lassign $row pin pout gain pae drain_min drain_max vgd vds
         expect_near [dict create pin $pin] pin -10.0 1e-9
-        expect_near [dict create drain_min $drain_min] drain_min [dict get $values drain_min_v] 1e-3
-        expect_near [dict create vgd $vgd] vgd [dict get $values cascode_vgd_max_v] 1e-3
-        expect_near [dict create vds $vds] vds [dict get $values cascode_vds_max_v] 1e-3
+        expect_near [dict create drain_min $drain_min] drain_min 2.6 0.003
+        expect_near [dict create vgd $vgd] vgd [cascode_vgd 1.0] 0.003
+        expect_near [dict create vds $vds] vds [cascode_vds 1.0] 0.003
         expect_near [dict create drain_max $drain_max] drain_max [expr {3.2 + 0.6 * 1.0}] 0.01
     }} $side $nodes]
+}
+
+# the cascode gates ripple 0.2 V against sources that ripple 0.15 V, in phase
+# on one side and in opposition on the other, so one cascode sees 1.5 + 0.05 V
+# gate to source and the other 1.5 + 0.35 V
+foreach {worse swing} {monc 0.15 mopc -0.15} {
+    check "compression stack gate to source, $worse worse" [list apply {{worse swing} {
+        global stressed
+        set values [figures [compression_run vgs_$worse $stressed {steps 14} {} [dict create source_swing $swing]]]
+        set better [expr {$worse eq "monc" ? "mopc" : "monc"}]
+        expect_near $values ${worse}_vgs_3db_v 1.85 0.003
+        expect_near $values ${better}_vgs_3db_v 1.55 0.003
+        expect_near $values ${worse}_vgs_cp_v 1.85 0.003
+        expect_near $values stack_vgs_max_v 1.85 0.003
+    }} $worse $swing]
+}
+
+# the pair's gate swings 0.6 and 0.4 of 2 times the input around 1.2 V with a
+# small second harmonic, against a tail at 0.6 V rippling 0.05 V at twice the
+# carrier; the expected peak comes from a fine grid over one period
+proc pair_vgs {share gate sign} {
+    set largest 0.0
+    for {set index 0} {$index < 4000} {incr index} {
+        set phase [expr {2.0 * 3.141592653589793 * $index / 4000.0}]
+        set gate_phase [expr {$phase + 0.8}]
+        set vg [expr {1.2 + 0.1 * $gate * sin(2.0 * $gate_phase) + $sign * $share * $gate * sin($gate_phase)}]
+        set vtail [expr {0.6 + 0.05 * cos(2.0 * ($phase + 3.141592653589793))}]
+        set largest [expr {max($largest, abs($vg - $vtail))}]
+    }
+    return $largest
+}
+
+check "compression pair gate to source" {
+    global stressed
+    set values [figures [compression_run pair_vgs $stressed {steps 14}]]
+    set low [expr {[drain_swing -11.0] / 5.0}]
+    set high [expr {[drain_swing -10.0] / 5.0}]
+    # the gate split is 0.6 - 0.02 a step
+    expect_near $values mop_vgs_3db_v [between_steps [pair_vgs 0.42 $low 1] [pair_vgs 0.40 $high 1] 0.3] 0.003
+    expect_near $values mon_vgs_3db_v [between_steps [pair_vgs 0.58 $low -1] [pair_vgs 0.60 $high -1] 0.3] 0.003
 }
 
 check "compression stress needs the sweep to reach 3 dB past compression" {
     expect_failure [compression_run stress_short [lrange $stressed 0 9] {steps 10}] {short of -10.700 dBm}
 }
 
-foreach column {vgp vgn vdp vdn vboc vsp vsn} {
+foreach column {vgp vgn vdp vdn vcgp vcgn vsp vsn vtail} {
     check "compression without a $column column fails" \
         [list expect_failure [compression_run no_$column {12 11 10} {steps 3} $column] "no column '$column'"]
 }

@@ -45,6 +45,12 @@ check "compression rejects a sidecar without pref" {
         [case compression_no_pref.txt]] {no key 'pref'}
 }
 
+check "compression rejects a sidecar without tref" {
+    compression_run good_compression {12 11.5 11 10.5 10 9.5 9 8.5 8 7.5}
+    expect_failure [run_script compression [scratch_file good_compression.dat] \
+        [case compression_no_tref.txt]] {no key 'tref'}
+}
+
 check "compression rejects a table without vout" {
     expect_failure [run_script compression [case no_vout.dat] [scratch_file good_compression.txt]] {no column 'vout'}
 }

@@ -1,7 +1,7 @@
 # compression bench
 
 set compression_defaults {
-    freq 2e9 t0 1e-9 tstep 4e-9 steps 10 pref -20 pin0 -20 pstep 1 rload 100 cycles 4
+    freq 2e9 t0 1e-9 tref 4e-9 tstep 4e-9 steps 10 pref -20 pin0 -20 pstep 1 rload 100 cycles 4
 }
 
 proc available_watts {step} {
@@ -20,10 +20,12 @@ proc supply_watts {step} {
 }
 
 # balun and stage are gains in db and split is the dp share of the drain
-# swing, each one value or one a step. vboc and the cascode sources ripple in
-# quadrature, so a worst of differences differs from a difference of peaks
+# swing, each one value or one a step. the cascode gates and sources ripple in
+# quadrature with the drains, so a worst of differences differs from a
+# difference of peaks. the tail ripples at twice the carrier
 set compression_nodes {
-    balun 6 stage 14 split 0.55 dp 3.3 dn 3.3 vboc 2.5 ripple 0.2 sp 1.0 sn 1.0 source_swing 0.15
+    balun 6 stage 14 split 0.55 dp 3.3 dn 3.3 cgp 2.5 cgn 2.5 ripple 0.2 sp 1.0 sn 1.0 source_swing 0.15
+    tail 0.6 tail_swing 0.05
 }
 
 # the source delivers 0.8 of its available power with the current 0.4 rad late
@@ -31,13 +33,19 @@ proc compression_signal {t} {
     global compression amplitudes nodes gate_amplitudes drain_amplitudes drain_splits pi
     dict with compression {}
     dict with nodes {}
-    set step [expr {int(floor(($t - $t0) / $tstep))}]
-    if {$step < 0} {
-        return [list 0.05 0.0 0.0 1e-3 1.2 1.2 $dp $dn $vboc $sp $sn]
+    if {$t < $t0} {
+        return [list 0.05 0.0 0.0 1e-3 1.2 1.2 $dp $dn $cgp $cgn $sp $sn $tail]
+    }
+    if {$t < $t0 + $tref} {
+        set step 0
+        set end [expr {$t0 + $tref}]
+    } else {
+        set step [expr {1 + int(floor(($t - $t0 - $tref) / $tstep))}]
+        set end [expr {$t0 + $tref + $step * $tstep}]
     }
     set step [expr {min($step, [llength $amplitudes] - 1)}]
     set phase [expr {2.0 * $pi * $freq * ($t - $t0)}]
-    set settling [expr {$t - $t0 - $step * $tstep < $tstep - $cycles / $freq}]
+    set settling [expr {$end - $t > $cycles / $freq}]
     set overshoot [expr {$settling ? 1.5 : 1.0}]
 
     set amplitude [expr {[lindex $amplitudes $step] * $overshoot}]
@@ -66,10 +74,12 @@ proc compression_signal {t} {
     set split [lindex $drain_splits $step]
     set vdp [expr {$dp + $split * $drain * sin($drain_phase)}]
     set vdn [expr {$dn - (1.0 - $split) * $drain * sin($drain_phase)}]
-    set vboc [expr {$vboc + $ripple}]
+    set vcgp [expr {$cgp + $ripple}]
+    set vcgn [expr {$cgn + $ripple}]
     set vsp [expr {$sp + $source_ripple}]
     set vsn [expr {$sn - $source_ripple}]
-    return [list $vout $vin $iin $pdc $vgp $vgn $vdp $vdn $vboc $vsp $vsn]
+    set vtail [expr {$tail + $tail_swing * $overshoot * cos(2.0 * $drain_phase)}]
+    return [list $vout $vin $iin $pdc $vgp $vgn $vdp $vdn $vcgp $vcgn $vsp $vsn $vtail]
 }
 
 proc per_step {value count} {
@@ -102,9 +112,9 @@ proc compression_run {name gains {overrides {}} {dropped {}} {node_overrides {}}
         lappend gate_amplitudes $gate
         lappend drain_amplitudes [expr {$gate * 10.0 ** ([lindex $stages $step] / 20.0)}]
     }
-    set stop [expr {$t0 + $count * $tstep}]
+    set stop [expr {$t0 + $tref + ($count - 1) * $tstep}]
     set times [time_grid 0.0 $stop [expr {0.01 / $freq}] $count]
-    set names {time vout vin iin pdc vgp vgn vdp vdn vboc vsp vsn}
+    set names {time vout vin iin pdc vgp vgn vdp vdn vcgp vcgn vsp vsn vtail}
     set keep [lsearch -all -not -exact [lrange $names 1 end] $dropped]
     set signal [list apply {{keep t} {
         set values [compression_signal $t]
