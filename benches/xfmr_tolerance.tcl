@@ -29,9 +29,9 @@ set columns {
     sparam mu1_min "Mu1" %.3f
     sparam mu2_min "Mu2" %.3f
     compression op1db_dbm "op1db (dBm)" %.2f
-    compression drain_min_v "drain trough (V)" %.2f
-    compression cascode_vgd_max_v "cascode Vgd (V)" %.2f
-    compression cascode_vds_max_v "cascode Vds (V)" %.2f
+    compression stack_vgs_max_v "stack Vgs (V)" %.2f
+    compression stack_vgd_max_v "stack Vgd (V)" %.2f
+    compression stack_vds_max_v "stack Vds (V)" %.2f
 }
 
 proc read_text {path} {
@@ -275,7 +275,9 @@ proc table {names benches output} {
 changes one of them in a copy of circuit/balun_xfmr.sp and runs the [join $benches " and "] [expr {[llength $benches] > 1 ? "testbenches" : "testbench"}] at $corner\
 on the extracted core with no mismatch ([commit]). When the halves' coupling moves, the half inductances follow so\
 that the whole primary stays at its nominal inductance and coupling to the secondary. The winding capacitance case puts\
-50 fF from each drain end of the primary to the nearer end of the secondary, DP to OUTP and DN to OUTN." "" \
+50 fF from each drain end of the primary to the nearer end of the secondary, DP to OUTP and DN to OUTN.\
+The stack columns are the largest voltages of the output pair and its cascodes at the compression point and 3 dB\
+past it." "" \
         ".. list-table::" "   :header-rows: 1" "" "   * - case"]
     foreach {bench figure heading format} $columns {
         lappend text "     - $heading"

@@ -19,6 +19,9 @@ set rows {
     gain_1g9 sparam gain_1g9_db min dB
     transformer_efficiency transformer xfmr_eff_1g9_pct min %
     cascode_vgd compression cascode_vgd_max_v max V
+    stack_vgd compression stack_vgd_max_v max V
+    stack_vgs compression stack_vgs_max_v max V
+    stack_vds compression stack_vds_max_v max V
 }
 
 # model figures beside the transistor rows, from the model testbench
@@ -203,6 +206,9 @@ proc stress {runs output} {
         "     - drain peak (V), at compression / 3 dB past" \
         "     - cascode Vgd (V), at compression / 3 dB past" \
         "     - cascode Vds (V), at compression / 3 dB past" \
+        "     - cascode Vgs (V), at compression / 3 dB past" \
+        "     - pair Vgs (V), at compression / 3 dB past" \
+        "     - pair Vds (V), at compression / 3 dB past" \
         "     - input power at which Vgd reaches $rating V (dBm)"]
     foreach corner $corners {
         set folder [file join $runs extracted compression_$corner spec compression $corner]
@@ -228,7 +234,7 @@ proc stress {runs output} {
             }
         }
         set cells {}
-        foreach name {drain_max_v cascode_vgd_max_v cascode_vds_max_v} {
+        foreach name {drain_max_v cascode_vgd_max_v cascode_vds_max_v cascode_vgs_max_v pair_vgs_max_v pair_vds_max_v} {
             if {![info exists column($name)]} {
                 error "no column $name in $folder/compression_steps.txt"
             }
