@@ -72,7 +72,8 @@ xmonc DN VBOC sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
 xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=1600u l=0.6u ng=160
 
 * drain tuning
-* 0.22 pF, with the drains' own capacitance about 0.6 pF a drain for the primary
+* 0.22 pF mim, 0.18 pF of mopc's drain (junction and overlap, tt) and 0.09 pF of
+* wiring (extracted) make about 0.49 pF a drain, tuning the 24 nH primary near 2 GHz
 xcdp DP VSS cap_cmim w=12u l=12u
 xcdn DN VSS cap_cmim w=12u l=12u
 

@@ -4,7 +4,7 @@
 * the dc, so the half primary drops only 26 mV at 17 mA, while at rf the r sets q = 10 at
 * 1.9 GHz (the 50 nH adds under 25 pH, so the coupling stays 0.75)
 
-* primary, 24 nH across the drains, tuned near 1.9 GHz by about 0.6 pF on each drain
+* primary, 24 nH across the drains, tuned near 2 GHz by about 0.49 pF on each drain
 lpa DP pa 8n
 rpa pa fa 1.5
 rfa fa CT 12.832

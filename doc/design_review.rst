@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice: before any circuit existed, by hand calculation from the process specification and the kit's model cards, and again after the first cut, from its netlists, operating points and waveforms. Each finding below gives the case that failed, its severity, what was changed, and the testbench or run that now covers it. Results quoted here come from the runs named in the README (extracted core unless the row says schematic). Sizing steps and the attempts on open rows are in doc/failures.rst.
+The plan was reviewed three times: before any circuit existed, by hand calculation from the process specification and the kit's model cards, after the first cut, from its netlists, operating points and waveforms, and after the drawn core and the model, from the landed design, its testbenches and longer compression runs. Each finding below gives the case that failed, its severity, what was changed, and the testbench or run that now covers it. Results quoted here come from the runs named in the README (extracted core unless the row says schematic). Sizing steps and the attempts on open rows are in doc/failures.rst.
 
 Before the first cut
 --------------------
@@ -38,8 +38,8 @@ Before the first cut
    * - 5
      - With the cascode gate from replicas, ff_cold at 3.6 V driven past compression puts more than 3.3 V from gate to drain on the output cascodes.
      - high
-     - Output cascodes at L = 0.6 um. The case holds with the transformer as built: a project row holds the gate-to-drain voltage 3 dB past compression to 3.3 V at every corner, and it is missed at ff_cold and pending (see A5 and doc/failures.rst).
-     - compression testbench, cascode_vgd row
+     - Output cascodes at L = 0.6 um. The case holds with the transformer as built: project rows hold the gate-to-drain voltage of the stack to 3.3 V and its drain-to-source voltage to 4.5 V at compression and 3 dB past it, and they are missed at tt and ff_cold and pending (C1).
+     - compression testbench, cascode_vgd and stack rows
    * - 6
      - The input node carries 0.55 to 0.75 pF, and a 10 pF DC block alone limits S11 at 0.7 GHz.
      - medium
@@ -48,7 +48,7 @@ Before the first cut
    * - 7
      - Drain capacitances sit in series across the primary, so the planned primary tuning did not add up.
      - medium
-     - A MIM CD from each drain to VSS makes up about 0.6 pF a drain with the transistors, and the transformer testbench uses that figure.
+     - A MIM CD from each drain to VSS tunes the primary together with the drains' own capacitance, counted beside CD in the core's netlist (C3).
      - sparam and transformer testbenches
    * - 8
      - Behind a series DC block, S11 at 10 MHz is 0.998, so Mu2 rests on rounding.
@@ -58,7 +58,7 @@ Before the first cut
    * - 9
      - The model bench and the faults repeat the slow transients at every corner, so CI would take far longer than planned.
      - medium
-     - The circuit fault is aimed at the function testbench and the layout fault at LVS. CPU time of each testbench is recorded in the README.
+     - The circuit faults are aimed at the function and sparam testbenches and the layout fault at LVS. The driver is simulated on a merged netlist of the drawn core (C2). CPU time of each testbench is recorded in the README.
      - CI log
    * - 10
      - Arithmetic slips in the gain and efficiency budgets.
@@ -106,7 +106,7 @@ After the first cut
    * - A5
      - The stress figures were taken at the end of a sweep 7 to 8 dB past compression, which described no operating condition.
      - medium
-     - The compression testbench takes them at the first step 3 dB past the input compression point, and fails if the sweep does not reach it. The cascode_vgd row holds Vgd to 3.3 V there.
+     - The compression testbench interpolates them at the input compression point and 3 dB past it, and fails if the sweep does not reach that point. The cascode_vgd and stack rows hold them there.
      - compression testbench; tests/compression_test.tcl
    * - A6
      - At the hot crossings with best-case passives the amplitude error was 1.9 to 2.0 dB with no mismatch, because MCS sat 0.05 V above saturation under a cascode on VBCG.
@@ -126,7 +126,7 @@ After the first cut
    * - B2
      - The balun compresses first at ss_hot, because the common-gate device carries as much signal as bias current.
      - high
-     - The compression testbench prints each stage's share at the crossing. On the extracted core at ss_hot the balun gives -0.64 dB and the output stage -0.65 dB at the crossing, and op1db is +10.17 dBm.
+     - The compression testbench prints each stage's share at the crossing. On the settled extracted core at ss_hot the balun gives -0.59 dB and the output stage -0.66 dB, and op1db is +9.54 dBm, under the row (C2).
      - compression testbench
    * - B3
      - With VBOC near 2.2 V MOP has no margin at ss_hot, and +10 dBm at ss_hot has none on paper.
@@ -138,3 +138,65 @@ After the first cut
      - high
      - Gain and compression were judged together at every attempt (doc/failures.rst). The transformer's impedance is set high, as the case suggests, and the stress that follows is the open cascode_vgd row.
      - compression testbench with stage shares; sparam gain rows
+
+After the drawn core and the model
+----------------------------------
+
+Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the review of plan revision 3. D3 and D4 concern the gain steps and power-down, which are not built. Runs are on the extracted core at commit 9313913 or the commit after it, which changes only the testbench's step length, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - The output cascodes pass their 3.3 V gate rating below compression at ff_cold, and 3 dB past it see 4.2 V gate to drain and 5.3 V drain to source.
+     - high
+     - The compression testbench prints Vgs, Vgd and Vds of MOP, MON, MOPC and MONC at compression and 3 dB past, and project rows hold them (stack_vgd, stack_vgs, stack_vds, cascode_vgd). Settled, the stack holds at ss_hot and ss_cold and misses at tt (3.54 V, 4.68 V) and ff_cold (4.06 V, 5.11 V). A capacitive share costs 3 to 5 dB of compression. A lower tail with a higher cascode gate, set at each corner, holds every stack row at tt and ff_cold. The generator that makes them from the supply is not built, and the rows are pending (doc/failures.rst).
+     - compression testbench at every corner; doc/attempts/stack_*.md
+   * - C2
+     - The compression testbench stepped every 20 ns against bias networks of 12 to 50 ns and read 0.6 dB high at ss_hot.
+     - high
+     - VBOUT from a PMOS follower of its replica and a 3.3 kohm gate feed for MCS, so the output settles to 0.01 dB about 80 ns into a step. The testbench holds a 300 ns reference and 100 ns steps. 200 ns steps move op1db at ss_hot by 0.001 dB (9.535 and 9.536 dBm). The model testbench's sweep holds the same steps. Settled, op1db misses at ss_hot (9.54 dBm) and is pending.
+     - compression testbench, run once at 100 and 200 ns at ss_hot (doc/failures.rst)
+   * - C3
+     - The binding rows at ss_hot rested on extracted drain capacitance and had 0.17 to 0.31 dB of margin.
+     - high
+     - The drain capacitance is counted beside CD (0.22 pF MIM, 0.18 pF of MOPC's drain and 0.09 pF of wiring, about 0.49 pF a drain at tt). The 0.5 dB design target is not reached: the lowest gain at ss_hot is 12.23 dB and op1db 9.54 dBm. The transformer tolerance set is run by `make xfmr-tolerance` (doc/xfmr_tolerance.rst).
+     - sparam and compression at ss_hot; `make xfmr-tolerance`
+   * - C4
+     - At ss, 3.0 V, 85 C with best-case passives the lowest gain is 10.82 dB.
+     - medium
+     - Rerun on the revision 3 layout: 10.73 dB, still listed. The gain at ss_hot falls to 11.55 dB with IREF at 80 uA and to 12.04 dB at 120 uA (sparam testbench, extracted core). The datasheet states both beside the operating conditions.
+     - `make crossings` (doc/crossings.rst); datasheet
+   * - C5
+     - Power-down would put the drains at VDD with the cascode gates low.
+     - medium
+     - Not built. Power-down comes with the modes, and signoff/pending lists its row.
+     - signoff/pending
+   * - C6
+     - Gain steps in the output cascodes would put 3.6 V across an off segment's oxide.
+     - medium
+     - Not built. The gain steps come with the modes, in the balun's cascodes.
+     - signoff/pending
+   * - C7
+     - Capping the secondary capacitance at 0.3 pF kept the transformer far from its 77% bound.
+     - high
+     - The transformer testbench prints the bound (76.7%) and the efficiency over the drain resistance beside the efficiency. Judged with the transimpedance at 0.7 GHz held, the best secondary found (13 nH with 0.47 pF) gives 62.9% against 61.2%, and in the whole driver it costs 0.45 dB of gain at 2.2 GHz for 0.03 dB of compression at ss_hot, so the committed secondary is kept.
+     - transformer testbench; doc/attempts/op1db_secondary_13n.md
+   * - D1
+     - A cascode gate that follows a third of its drain hands the trough to MOP at ss_hot.
+     - high
+     - Confirmed on the extracted core: a share from 0.5 or 1.0 pF at the gate took op1db at tt to 6.24 and 8.07 dBm. The share is not used.
+     - doc/attempts/stack_cascode_gate_share.md
+   * - D2
+     - A more efficient secondary costs transimpedance at 0.7 GHz, where the gain binds at ss_hot.
+     - high
+     - Secondaries are judged at constant transimpedance at 0.7 GHz (C7). Margin was sought in the balun's gain at the low edge: PMOS sources beside the balun loads raise the lowest gain at ss_hot to 12.81 dB, but op1db there falls to 9.40 dBm, because the balun's input current sets it. Not kept.
+     - doc/attempts/op1db_*.md
+
+The review's lesser points: the RF model cards move every figure by under 0.1 dB (doc/failures.rst); the model testbench fits and compares on the same settled sweep, which reads the same transistor compression point as the compression testbench at tt (11.18 dBm); the crossings were rerun on the revision 3 layout; the compression testbench takes about 4 minutes of CPU a corner on the merged netlist against 20 minutes for the finger-by-finger one (README).

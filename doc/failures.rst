@@ -196,3 +196,68 @@ The first run of `make model-sweep` failed at every corner, because 8 periods of
 
 The out-of-reach records of the open rows were first written as text in the configuration. The CI run on commit 07fefd2 reported that signoff takes them as files, so each attempt now has its own record in doc/attempts/.
 
+
+Revision 3
+----------
+
+Compression read before the bias settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The revision 2 compression testbench stepped every 20 ns and read 10.17 dBm at ss_hot on the extracted core. A probe deck on the extracted core of commit c099085 at ss_hot held a -30 dBm reference for 600 ns and then -3.0, -1.5 and 0 dBm for 600 ns each. At the first step BALN fell 173 mV at once and kept moving for about 200 ns, because MCS rectifies the signal while its gate is held at its average through Cs, and the input node's upward shift (22 mV) reached the gate of MCS through Cs and decayed through the 10 kohm feed with about 50 ns. The common-mode part of that step reached GP and GN through the coupling capacitors, and VBOUT, the replica's own node at about 3 kohm, dipped 48 mV and recovered with about 45 ns. The output at -3.0 dBm read 9.62 to 9.80 dBm in the first 80 ns of the step and 9.54 dBm once settled, so the 20 ns steps read the dip, not the circuit.
+
+VBOUT is now driven by a PMOS source follower of the replica (102 uA, about 350 ohm), with a PMOS level diode at the follower's density so that the level is kept, and the gate feed of MCS is 3.3 kohm (about 10 ns with Cs). The same probe on commit 9313913 shows VBOUT dipping 32 mV and back within 40 ns, and the output within 0.01 dB of its settled value about 80 ns into the step, where before it was still 0.05 dB high after 200 ns. The gate of MCS keeps a small tail of about 27 ns (9 mV falling to 0.3 mV over 100 ns) that moves the output by under 0.002 dB. The compression testbench holds a 300 ns reference and 100 ns steps from -16 to +2 dBm. At ss_hot on the extracted core it reads 9.535 dBm with 100 ns steps and 9.536 dBm with 200 ns steps (the same deck with tref and tstep doubled), and 9.539 and 9.535 dBm with 80 and 160 ns (`signoff sim` runs on commit 9313913 and on the testbench of the following commit). The model testbench's transistor sweep holds its steps just as long.
+
+Settled, the row misses at ss_hot by 0.47 dB. The other corners hold it: 11.18 dBm at tt, 11.03 at ss_cold and 11.55 at ff_cold.
+
+Quiescent power after the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first follower at 205 uA took the quiescent power at tt to 149.73 mW. The follower now runs at 102 uA, and the replica below it keeps its 102 uA feed with one unit leaving through the level diode (the replica devices narrowed to 1.35 um and 90 um so that their densities stay those of MOP and its level), which gives 149.34 mW (quiescent testbench, extracted core, commit 9313913).
+
+Gate conductance of a many-finger device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn core is extracted finger by finger (about 500 devices), which made the compression testbench take 1232 s of CPU at tt on this machine. Merging the fingers into one device with w summed and ng counted changed the driver's figures (gain at 1.9 GHz 15.24 against 16.07 dB, S11 -11.0 against -9.6 dB at tt), although the operating point was the same to every printed digit. In a trial deck at tt (Vgs 1.0 V, Vds 2.0 V), the kit's PSP card gives a device of w=300u ng=30 a real gate current at 2 GHz of 1.36 mA per volt of drive against 0.095 mA for thirty 10 um fingers, about 14 times as much, while m=30 on one finger reproduces the thirty fingers exactly. The merged netlist (`make extracted`, layout/merge_fingers.tcl) therefore counts fingers with m. It gives the same sparam figures as Magic's netlist to the last printed digit at tt, and the circuit rows are simulated on it. The schematics keep their ng devices, so their input network is lossier than the drawn core's, which is part of why the schematic reads a better S11 than the extraction.
+
+Compression at ss_hot
+~~~~~~~~~~~~~~~~~~~~~
+
+Three changes were tried on copies of commit 9313913 with the sparam and compression testbenches at ss_hot on the extracted core (doc/attempts/op1db_pmos_load_source.md, op1db_lower_drain_impedance.md and op1db_secondary_13n.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - lowest gain (dB)
+     - op1db (dBm)
+   * - committed
+     - 
+     - 12.23
+     - 9.54
+   * - 1
+     - PMOS sources carry 1.34 mA of each balun path, loads 275 to 440 ohm
+     - 12.81
+     - 9.40
+   * - 2
+     - attempt 1 and a primary 0.88 times as large, CD retuned
+     - 12.29
+     - 9.13
+   * - 3
+     - attempt 2 and a 13 nH secondary with 0.47 pF
+     - 11.83
+     - 9.16
+
+The plan expected a drain impedance 10% lower to give about 0.45 dB more output. On the settled extracted core it gave less, because at ss_hot the drains do not reach their trough (1.53 to 1.60 V against cascode sources near 1.29 V) and the compression is shared equally by the balun and the pair's input. At the input compression point (-2.9 dBm available) the matched input carries about 4.5 mA of peak signal current against the 3.9 mA bias of MCG, so the balun clips there whatever follows it. The row needs more gain at 1.9 GHz ahead of that point or more bias in the balun, and the quiescent power has 0.66 mW left at tt. It stays open with 9.54 dBm.
+
+Output stack stress
+~~~~~~~~~~~~~~~~~~~
+
+On the settled extracted core the largest gate-to-drain voltage of the stack 3 dB past compression is 3.54 V at tt and 4.06 V at ff_cold (MOPC and MONC), and the largest drain-to-source voltage 4.68 and 5.11 V. ss_hot and ss_cold hold the rows (2.61 and 3.19 V, 3.85 and 4.37 V), and every gate-to-source voltage is under 2.1 V. At compression itself ff_cold reads 3.26 V and 4.39 V.
+
+A capacitive share on the cascode gates (doc/attempts/stack_cascode_gate_share.md) brought the stress well inside the ratings but took 3 to 5 dB off the compression point, as the second review's D1 foresaw. A lower tail with a higher cascode gate, set by hand at each corner (doc/attempts/stack_tail_and_gate_ff_cold.md and stack_tail_and_gate_tt.md), holds every stack row: at ff_cold with the tail 34% lower and VBOC 0.7 V higher (3.03 V and 4.11 V, 10.09 dBm), and at tt with 15% and 0.35 V (3.27 V and 4.40 V, 11.06 dBm). At 3.0 V the rows hold with no change. The rows stay open until a generator in the bias block makes the tail and the cascode level from the supply over process and temperature; its knee must stay above 3.0 V at ss_hot, where the thresholds are low, and reach down to act at 3.3 V at tt.
+
+RF model cards
+~~~~~~~~~~~~~~
+
+With rfmode=1 on the signal-path devices of the extracted core (MSRC, MCG, MCGC, MCS, MCSC, MOP, MON, MOPC and MONC, on a copy of the merged netlist of commit 9313913) the lowest gain reads 14.26 dB at tt and 12.28 dB at ss_hot, against 14.21 and 12.23 dB, and the highest S11 -9.65 and -9.23 dB against -9.62 and -9.19 dB (sparam testbench). Mu1 and Mu2 do not move. The compression point reads 11.10 dBm at tt and 9.47 dBm at ss_hot, against 11.18 and 9.54 dBm (compression testbench with 80 ns steps on both). The RF cards move every figure by under 0.1 dB, and the rows are judged with the plain cards, which the kit's LVS and extraction use.
