@@ -37,8 +37,9 @@ xmlo ro ro VSS VSS sg13_hv_nmos w=90u l=0.45u ng=9
 * vbout follower
 * the coupling capacitors hand vbout a common-mode step at every change of
 * drive, so vbout is a pmos follower of the replica, not the replica's own node
-* level diode at the follower's density, a quarter of its width
-xmpl vbg vbg vbref vbref sg13_hv_pmos w=40u l=1u ng=20
+* level diode, 36 um against the follower's 160 um: at a quarter of its current it runs
+* 1.1 times denser, which takes out the follower's offset of about 10 mV at ss_hot
+xmpl vbg vbg vbref vbref sg13_hv_pmos w=36u l=1u ng=18
 xmnl vbg IREF VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * 102 uA in weak inversion, about 350 ohm; well on its source as in the diode
 xmpfs VBOUT pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
