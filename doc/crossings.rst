@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The four corners of the specification leave out some combinations that its ranges allow: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors at the hot-slow and cold-fast ends. The driver was run once at these crossings by `make crossings` (its compression runs repeated by `signoff sim` on the same configuration after a clash of run folders), with no mismatch, on the extracted core of commit 5a6122c (benches/crossings.toml, which repeats the specification's limits for these rows). The headroom of the signal-path devices was run by `make headroom` on the schematic of the same commit, at the crossings and at the four corners. Neither is part of CI.
+The four corners of the specification leave out some combinations that its ranges allow: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors at the hot-slow and cold-fast ends. The driver was run once at these crossings with `signoff sim` on benches/crossings.toml (the runs that `make crossings` makes, each started alone in its own folder), with no mismatch, on the extracted core of commit 756379f. The configuration repeats the specification's limits for these rows. The headroom of the signal-path devices was run by `make headroom` on the schematic of the same commit, at the crossings and at the four corners. Neither is part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -17,44 +17,46 @@ The four corners of the specification leave out some combinations that its range
      - tone gain (dB)
    * - ss_cold_3v6
      - ss, 3.6 V, -20 C, wcs
-     - 15.81
-     - -9.77
+     - 15.76
+     - -9.78
      - 1.052, 1.106
-     - 0.11
-     - 0.3
+     - 0.10
+     - 1.1
      - not run
      - not run
    * - ff_hot_3v0
      - ff, 3.0 V, 85 C, bcs
-     - 12.13
-     - -9.27
+     - 12.09
+     - -9.29
      - 1.052, 1.124
-     - 0.48
-     - 2.3
-     - 10.33
-     - 14.17
+     - 0.52
+     - 1.9
+     - 10.03
+     - 14.15
    * - ss_hot_passives_bcs
      - ss, 3.0 V, 85 C, bcs
-     - 10.82 (missed)
-     - -9.30
+     - 10.81 (missed)
+     - -9.33
      - 1.052, 1.125
-     - 0.49
-     - 1.7
-     - 10.13
+     - 0.53
+     - 1.3
+     - 9.62 (missed)
      - 12.96
    * - ff_cold_passives_wcs
      - ff, 3.6 V, -20 C, wcs
-     - 16.76
+     - 16.69
      - -9.54
      - 1.052, 1.106
-     - 0.44
-     - 0.6
+     - 0.43
+     - 1.2
      - not run
      - not run
 
-The nominal amplitude error stays under 0.5 dB at every crossing. It is nearly flat across the band, and it moves with temperature and the passives: BALP leads by 0.48 dB hot with best-case passives and trails by 0.44 dB cold with worst-case passives.
+The compression runs use the settled testbench (100 ns steps). At ss_hot_passives_bcs the compression point misses like that of ss_hot (9.57 dBm), and for the same reason.
 
-The lowest gain misses at ss, 85 C, 3.0 V with best-case passives (10.82 dB at 0.7 GHz). There the best-case poly resistance of the balun loads, 18% under the worst case used at ss_hot, meets the lowest gm of the fixed bias currents, and the low band edge, where the balun's gain is set by its load resistor, falls 1.5 dB under ss_hot with worst-case passives. The bias is a plain mirror of the 100 uA reference, so no bias current follows the resistors. The case stays on the pending list.
+The nominal amplitude error stays under 0.5 dB at every crossing. It is nearly flat across the band, and it moves with temperature and the passives: BALP leads by 0.53 dB hot with best-case passives and trails by 0.43 dB cold with worst-case passives.
+
+The lowest gain misses at ss, 85 C, 3.0 V with best-case passives (10.81 dB at 0.7 GHz). There the best-case poly resistance of the balun loads, 18% under the worst case used at ss_hot, meets the lowest gm of the fixed bias currents, and the low band edge, where the balun's gain is set by its load resistor, falls 1.5 dB under ss_hot with worst-case passives. The bias is a plain mirror of the 100 uA reference, so no bias current follows the resistors. The case stays on the pending list.
 
 Headroom
 --------
@@ -72,60 +74,60 @@ Vds minus the saturation voltage of each signal-path device in the quiescent sta
      - MCG (V)
      - MCGC (V)
    * - tt
-     - 0.169
+     - 0.166
      - MOP
-     - 0.169
-     - 0.221
+     - 0.166
+     - 0.224
      - 0.252
      - 0.709
    * - ss_hot
-     - 0.105
+     - 0.108
      - MOP
-     - 0.105
-     - 0.212
+     - 0.108
+     - 0.209
      - 0.247
      - 0.163
    * - ss_cold
-     - 0.147
+     - 0.148
      - MOP
-     - 0.147
+     - 0.148
      - 0.316
      - 0.259
      - 0.355
    * - ff_cold
-     - 0.148
+     - 0.139
      - MOP
-     - 0.148
-     - 0.196
+     - 0.139
+     - 0.204
      - 0.222
      - 1.246
    * - ss_cold_3v6
-     - 0.172
+     - 0.167
      - MOP
-     - 0.172
-     - 0.316
+     - 0.167
+     - 0.320
      - 0.268
      - 0.894
    * - ff_hot_3v0
-     - 0.106
+     - 0.107
      - MTAIL
-     - 0.180
-     - 0.106
+     - 0.179
+     - 0.107
      - 0.229
      - 0.504
    * - ss_hot_passives_bcs
-     - 0.105
+     - 0.108
      - MOP
-     - 0.105
-     - 0.212
+     - 0.108
+     - 0.209
      - 0.367
      - 0.375
    * - ff_cold_passives_wcs
      - 0.109
      - MCG
-     - 0.148
-     - 0.196
+     - 0.139
+     - 0.204
      - 0.109
      - 1.023
 
-MSRC, MCS, MCSC, MOPC and MONC keep at least 0.15 V everywhere (MSRC 0.151 V at ss_hot_passives_bcs).
+MSRC, MCS, MCSC, MOPC and MONC keep at least 0.15 V everywhere (MSRC 0.151 V at ss_hot_passives_bcs). These figures come from `make headroom` on commit 756379f.

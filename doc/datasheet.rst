@@ -3,7 +3,7 @@ Wideband active-balun PA driver
 
 The driver takes a single-ended 50 ohm signal from 0.7 to 2.2 GHz to a balanced 100 ohm output for an external power amplifier. It is a hard macro on IHP SG13G2 with sg13_hv MOS only, supplied from 3.0 to 3.6 V over -20 to 85 C, and it is untrimmed.
 
-A cascoded common-gate/common-source balun splits the input. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. Both paths are cascoded (MCGC, MCSC) and loaded by 275 ohm poly resistors. The balun outputs BALP and BALN are AC-coupled to a cascode differential pair (MOP/MON under MOPC/MONC) on a 36 mA tail, whose drains DP and DN drive the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its pair gate is the stability network, and 2 kohm from each pair gate to the decoupled VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line, and every cascode gate comes from a ground-referenced replica stack.
+A cascoded common-gate/common-source balun splits the input. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. Both paths are cascoded (MCGC, MCSC) and loaded by 275 ohm poly resistors. The balun outputs BALP and BALN are AC-coupled to a cascode differential pair (MOP/MON under MOPC/MONC) on a 36 mA tail, whose drains DP and DN drive the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its pair gate is the stability network, and 2 kohm from each pair gate to the decoupled VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line, every cascode gate comes from a ground-referenced replica stack, and VBOUT is driven by a PMOS follower of its replica so that the common-mode step of the coupling capacitors at a change of drive is gone within about 80 ns. The gain steps and power-down of the later revision are not built.
 
 ::
 
@@ -13,7 +13,7 @@ A cascoded common-gate/common-source balun splits the input. The common-gate dev
          RSH    +-Cs- MCS -- MCSC -- RLN -- BALN --Cc-- GN -- MON -- MONC -- DN --+  centre tap to VDD
           |              MTAIL, RC from DP to GP and DN to GN, 2 kohm from GP and GN to VBOUT
          VSS   +---------------------------------------------------------------------------+
-   IREF -- balun_bias (current mirror and replica stacks, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
+   IREF -- balun_bias (current mirror, replica stacks, VBOUT follower, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
 
 Pins
 ----
@@ -35,7 +35,7 @@ Pins
      - balanced output into 100 ohm differential
    * - IREF
      - input
-     - 1.12 to 1.37 V over the corners (headroom testbench, schematic, `make headroom` on commit 214ec4d)
+     - 1.12 to 1.37 V over the corners (headroom testbench, schematic, `make headroom` on commit 756379f)
      - sinks the 100 uA reference current
    * - VDD
      - supply
@@ -69,19 +69,21 @@ Operating conditions
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. Mismatch rows take 20 samples with fixed seeds at each corner.
 
+Two conditions inside these ranges fall outside the corners. With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 10.81 dB and the compression point 9.62 dBm (doc/crossings.rst), because the best-case balun loads meet the lowest gm of the fixed bias. The gain also follows the reference current: at ss_hot the lowest gain is 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, where MOP runs out of headroom (sparam testbench, extracted core, commit 9313913).
+
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification and the project's own rows at every corner where they apply. The schematic and extracted columns come from the testbenches, run through `signoff sim` by `make results` on commit ec17d72. The extracted column simulates the core extracted from its layout by Magic, with the bias as schematic and the transformer as its model, and the schematic column simulates the hand-written core netlist, which carries no wire capacitance. The model column comes from the model testbench of the same run (the Verilog-A model fitted at that corner on the extracted core). Mismatch rows give the worst of the 20 samples. The sign-off itself is the CI run of `make check`; its run on commit 214ec4d gave the same figure as this table's extracted column for every row at every corner.
+The table holds every row of the specification and the project's own rows at every corner where they apply. The schematic and extracted columns come from the testbenches, run through `signoff sim` by `make results` on commit 756379f. The extracted column simulates the core extracted from its layout by Magic, with the fingers of each device merged (`make extracted`), the bias as schematic and the transformer as its model, and the schematic column simulates the hand-written core netlist, which carries no wire capacitance. The model column comes from the model testbench of the same run (the Verilog-A model fitted at that corner on the extracted core). Mismatch rows give the worst of the 20 samples. The sign-off itself is the CI run of `make check`.
 
 .. include:: results.rst
 
-The extracted core meets every row of the specification at the four corners. The schematic misses the lowest gain and the compression point at ss_hot and the compression point at ss_cold, because the extracted drain capacitance (about 90 fF a drain in the extracted netlist) moves the transformer's tuning down and raises its impedance. The schematic also misses the amplitude balance in its worst mismatch sample at every corner (1.01 to 1.28 dB), and with no mismatch it reads up to 0.94 dB at ss_hot against 0.26 dB on the extracted core (balance testbench with no mismatch, commit 11bf301). Every row is judged on the extracted core. Two rows of the project's own are open and printed in signoff/pending: the gain at 1.9 GHz (18 dB asked for, so that the input current at compression stays well inside the balun's bias), and the gate-to-drain voltage of the output cascodes 3 dB past compression (3.3 V). The power-added efficiency is a stretch row and is missed.
+On the extracted core every row of the specification holds at the four corners except the output compression point at ss_hot, which reads 9.57 dBm against 10 dBm once the compression testbench lets the bias settle at each step. There the input current at compression passes the bias of the common-gate device, and the balun and the pair's input share the compression. Three project rows on the output stack are also missed: the gate-to-drain voltage of MOPC and MONC (3.55 V at tt, 4.07 V at ff_cold, 3.3 V allowed) and their drain-to-source voltage (4.69 and 5.12 V, 4.5 V allowed), 3 dB past compression. They hold at ss_hot and ss_cold. The gain at 1.9 GHz (18 dB asked for) is the fourth open row. All four stand in signoff/pending with their attempts in doc/failures.rst. The schematic misses the lowest gain and the compression point at ss_hot, because the extracted drain capacitance (about 90 fF a drain) moves the transformer's tuning down and raises its impedance, and it misses the amplitude balance in its worst mismatch sample at three corners. Every row is judged on the extracted core. The power-added efficiency is a stretch row and is missed (8.5% at tt).
 
 Main curves
 -----------
 
-The curves are drawn by `make plots` from the extracted-core runs of `make results` on commit ec17d72.
+The curves are drawn by `make plots` from the extracted-core runs of `make results` on commit 756379f.
 
 .. figure:: plot_sparam.png
 
@@ -89,11 +91,11 @@ The curves are drawn by `make plots` from the extracted-core runs of `make resul
 
 .. figure:: plot_stability.png
 
-   Mu1 and Mu2 from 10 MHz to 10 GHz at the four corners, with the common-mode output terminated in 50 ohm. The lowest values (1.052 and 1.107) sit at 10 MHz, where they are set by the output and input losses.
+   Mu1 and Mu2 from 10 MHz to 10 GHz at the four corners, with the common-mode output terminated in 50 ohm. The lowest values (1.052 and 1.107) sit at the ends of the sweep, where they are set by the output and input losses.
 
 .. figure:: plot_compression.png
 
-   Output power, gain and power-added efficiency against available input power at 1.9 GHz, tt, from the stepped-tone compression testbench (20 ns a step).
+   Output power, gain and power-added efficiency against available input power at 1.9 GHz, tt, from the stepped-tone compression testbench (a -30 dBm reference, then 100 ns a step).
 
 .. figure:: plot_balance.png
 
@@ -144,7 +146,7 @@ with tau_L = 1/(2 pi f_L) and tau_H = 1/(2 pi f_H). The band edges are internal 
      - output resistance (ohm), 100 by default
      - not fitted
 
-The model testbench (`model` in signoff/balun_driver.toml, benches/model.tcl) runs at each corner: an AC run and a stepped tone at 1.9 GHz on the transistors with the core extracted, the fit (measure/fit.tcl), and then the same two decks on the fitted model. The stepped tone has a reference step at -30 dBm and then steps from -7 to 0 dBm of 20 ns each, to stay within the CPU budget of 4 minutes a corner (183 s of CPU at tt when run alone with `signoff sim` on commit afc2890, and 177 to 184 s of wall time a corner in the parallel runs of the results table). Both sweeps go through the same measurement code as the compression testbench (measure/sweep.tcl). Because the bias lines settle slowly after the jump from the reference step, the transistors' compression point from this sweep lies 0.04 to 0.10 dB above that of the 36-step compression testbench on the extracted core (both from the runs of the results table).
+The model testbench (`model` in signoff/balun_driver.toml, benches/model.tcl) runs at each corner: an AC run and a stepped tone at 1.9 GHz on the transistors with the core extracted, the fit (measure/fit.tcl), and then the same two decks on the fitted model. The stepped tone has a 300 ns reference step at -30 dBm and then steps from -7 to 0 dBm of 100 ns each, held as long as those of the compression testbench. Both sweeps go through the same measurement code as the compression testbench (measure/sweep.tcl), and the transistors' compression point from this sweep lies within 0.01 dB of the compression testbench's at every corner (runs of the results table).
 
 The fitted parameters and the agreement at each corner come from the model testbench on the extracted core, in the runs of the results table.
 
@@ -152,7 +154,7 @@ The fitted parameters and the agreement at each corner come from the model testb
 
 The fit reproduces the transistors' AM-AM curve at 1.9 GHz within 0.011 to 0.019 dB rms and the gain across the band within 0.13 to 0.42 dB. The largest gain error sits at the band edges, and the model's lowest gain in the band (at 0.7 GHz) is 0.1 to 0.4 dB above that of the transistors. The two band-edge poles sit close together (f_L from 1.16 to 1.23 GHz, f_H from 1.37 to 1.94 GHz), so the model's gain peaks near 1.4 GHz like the transistors', and its midband voltage gain is the asymptote of the two poles rather than a gain that the block reaches.
 
-The model has a single saturation level after its band filter, so its output compression point is the same at every frequency. The transistors' compression point was compared with it only at 1.9 GHz. The model carries no output match (S22), no AM-PM, no memory of the bias lines and no noise. It has no supply or temperature input, so each corner has its own fitted parameters.
+The model has a single saturation level after its band filter, so its output compression point is the same at every frequency. The transistors' compression point was compared with it only at 1.9 GHz. The model carries no output match (S22), no AM-PM, no memory of the bias lines, no gain steps or power-down, and no noise. It has no supply or temperature input, so each corner has its own fitted parameters.
 
 `make model-sweep` fits the model at the four corners and then sweeps it alone from -30 to +9 dBm at six frequencies across the band and its small-signal gain from 0.7 to 2.2 GHz. Its table, doc/model_sweep.txt, and plot, doc/model_sweep.png, are written by model/sweep.tcl and record any failed corner or frequency in the table.
 
@@ -166,11 +168,11 @@ What the bulk process forced
 Drain and well junctions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The output drains swing above the supply, because the transformer's centre tap holds them at VDD on average. Every NMOS body and the p-substrate are at VSS, so the n+ drain junctions of MOPC and MONC see the whole drain voltage to the substrate, and the drain MIMs CD see it across their dielectric. The table gives the largest voltages from the compression testbench on the extracted core at the 1 dB compression point and 3 dB past it (`make results` on commit ec17d72), against the limits of the SG13G2 process specification (section 2.4, HV-NMOS, and section 2.12, MIM capacitor). Each figure is interpolated in input power between the steps of the sweep, whereas the cascode_vgd row of the results table takes the first whole step at or beyond 3 dB past compression and so reads 0.08 to 0.13 V higher. The last column is the available input power at which the gate-to-drain voltage of MOPC or MONC first reaches 3.3 V.
+The output drains swing above the supply, because the transformer's centre tap holds them at VDD on average. Every NMOS body and the p-substrate are at VSS, so the n+ drain junctions of MOPC and MONC see the whole drain voltage to the substrate, and the drain MIMs CD see it across their dielectric. The table gives the largest voltages from the compression testbench on the extracted core at the 1 dB compression point and 3 dB past it (`make results` on commit 756379f), against the limits of the SG13G2 process specification (section 2.4, HV-NMOS, and section 2.12, MIM capacitor). Each figure is interpolated in input power between the steps of the sweep, as are the stack rows of the results table. The last column is the available input power at which the gate-to-drain voltage of MOPC or MONC first reaches 3.3 V.
 
 .. include:: stress.rst
 
-The junction and MIM limits (12 V from n+ to p-well, 15 V for the MIM) leave wide margin, since the drains peak at 6.7 V. The binding limits are those of the device itself. The gate-to-drain voltage of the output cascodes exceeds the 3.3 V gate rating 3 dB past compression at tt, ss_cold and ff_cold, and at ff_cold their drain-to-source voltage there reaches 5.28 V, at the 5.3 V minimum breakdown that the process specification gives for a 0.45 um device (it gives no figure for the 0.6 um length of MOPC and MONC). The cascode gate VBOC is ground-referenced, so it does not follow the supply, while the drains swing about VDD.
+The junction and MIM limits (12 V from n+ to p-well, 15 V for the MIM) leave wide margin, since the drains peak at 6.5 V. The binding limits are those of the device itself. At the compression point every stack device is within its 3.3 V gate rating and the 4.5 V drain-to-source bound of the design at every corner (3.27 V and 4.39 V at ff_cold, the highest). 3 dB past compression the output cascodes exceed the gate rating at tt and ff_cold, and at ff_cold their drain-to-source voltage reaches 5.12 V, close to the 5.3 V minimum breakdown that the process specification gives for a 0.45 um device (it gives no figure for the 0.6 um length of MOPC and MONC). The cascode gate VBOC is ground-referenced, so it does not follow the supply, while the drains swing about VDD. Gate-to-source voltages stay at 2.0 V or less.
 
 Body effect
 ~~~~~~~~~~~
@@ -205,12 +207,12 @@ There is no floating body. The sources of MCG, the cascodes and the output pair 
      - 0.87 / 0.91 / 0.95 / 0.80
      - 0.169 / 0.179 / 0.173 / 0.165
 
-The body effect enters the design in three places. First, the input conductance of MCG is gm + gmb, so the match needs 15% less gm than a floating-body device, and the match moves with eta across the corners. Second, the balun is balanced when gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, where eta = gmb/gm of MCG at its own source voltage (0.175 to 0.183) and k = Cs/(Cs + Cin(MCS)). With equal loads the common-source path needs (1 + eta) times the common-gate gm through its divider, which is about 1.4 dB of amplitude error if eta is left out. The simulated error with no mismatch (0.27 dB at tt, BALP leading, in the balance plot above from the extracted core) shows the condition met to within about 3%. Third, the cascode and output-pair thresholds rise by 0.1 to 0.25 V above their zero-bias value, which is why VBOC comes out at 2.42 to 2.83 V over the four corners (headroom testbench, schematic, `make headroom` on commit 214ec4d) and why each cascode gate is made by a replica stack of the devices below it rather than by a drop from VDD.
+The body effect enters the design in three places. First, the input conductance of MCG is gm + gmb, so the match needs 15% less gm than a floating-body device, and the match moves with eta across the corners. Second, the balun is balanced when gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, where eta = gmb/gm of MCG at its own source voltage (0.175 to 0.183) and k = Cs/(Cs + Cin(MCS)). With equal loads the common-source path needs (1 + eta) times the common-gate gm through its divider, which is about 1.4 dB of amplitude error if eta is left out. The simulated error with no mismatch (0.31 dB at tt, BALP leading, in the balance plot above from the extracted core, `make results` on commit 756379f) shows the condition met to within about 4%. Third, the cascode and output-pair thresholds rise by 0.1 to 0.25 V above their zero-bias value, which is why VBOC comes out at 2.42 to 2.83 V over the four corners (headroom testbench, schematic, `make headroom` on commit 756379f) and why each cascode gate is made by a replica stack of the devices below it rather than by a drop from VDD.
 
 Stack height
 ~~~~~~~~~~~~
 
-The output branch stacks three devices (MTAIL, MOP, MOPC) under the transformer's half primary, and the balun stacks four elements (MSRC under the input node, MCG, MCGC and the load resistor). At ss_hot the drains fall to 1.45 V at their trough 3 dB past compression, with the cascode sources near 1.27 V on average (compression testbench, extracted core, runs of the results table), so a fourth device in the output branch has no room at 3.0 V. At 3.0 V and ss_hot the headroom testbench (schematic, `make headroom` on commit 214ec4d) leaves 0.105 V of Vds above saturation on MOP, the least of every signal-path device, 0.163 V on MCGC and at least 0.2 V on the rest. MCG and MCS are cascoded so that the load swing stays off the input node, and MOP is cascoded so that MOPC, with L = 0.6 um, takes the drain swing above the supply.
+The output branch stacks three devices (MTAIL, MOP, MOPC) under the transformer's half primary, and the balun stacks four elements (MSRC under the input node, MCG, MCGC and the load resistor). At ss_hot the drains fall to 1.53 V at their trough 3 dB past compression, with the cascode sources near 1.29 V on average (compression testbench, extracted core, runs of the results table), so a fourth device in the output branch has no room at 3.0 V. At 3.0 V and ss_hot the headroom testbench (schematic, `make headroom` on commit 756379f) leaves 0.108 V of Vds above saturation on MOP, the least of every signal-path device, 0.163 V on MCGC and at least 0.2 V on the rest. MCG and MCS are cascoded so that the load swing stays off the input node, and MOP is cascoded so that MOPC, with L = 0.6 um, takes the drain swing above the supply.
 
 Absolute maximum ratings
 ------------------------
@@ -225,30 +227,30 @@ Absolute maximum ratings
      - 3.6 V
      - top of the specified range, the highest supply simulated
    * - available input power at 1.9 GHz, 3.6 V, -20 C
-     - -4.7 dBm
+     - -4.5 dBm
      - the output cascodes reach their 3.3 V gate-to-drain rating (stress table above, extracted core, ff_cold)
    * - available input power at 1.9 GHz, 3.3 V, 27 C
-     - -2.0 dBm
+     - -1.8 dBm
      - as above, tt
    * - available input power at 1.9 GHz, 3.0 V, -20 C
-     - -1.8 dBm
+     - -1.5 dBm
      - as above, ss_cold
    * - available input power at 1.9 GHz, 3.0 V, 85 C
-     - +3.9 dBm
-     - as above, ss_hot
+     - +2.0 dBm
+     - the highest step simulated at ss_hot, where the rating is not reached
    * - DP, DN to VSS
      - 12 V
-     - n+ to p-well junction breakdown of the process specification. The drains peak at 6.7 V 3 dB past compression (stress table above)
+     - n+ to p-well junction breakdown of the process specification. The drains peak at 6.5 V 3 dB past compression (stress table above)
    * - temperature
      - -20 to 85 C
      - the specified range, the only one simulated
 
-At 3.6 V and -20 C the cascodes reach their gate rating 0.3 dB of input power below the input compression point, so at that corner the output 1 dB compression point is reached only with MOPC and MONC past their rating. Their drain-to-source voltage 3 dB past compression (up to 5.3 V) is also at the 5.3 V minimum breakdown that the process specification gives for the HV NMOS at 0.45 um. These figures stand open in the cascode_vgd row.
+The rated input power lies above the input compression point at every corner, by 0.2 dB at 3.6 V and -20 C (-4.68 dBm), 2.0 dB at tt and 3.4 dB at ss_cold, so the output 1 dB compression point is reached with every stack device within its rating. Driving further, to 3 dB past compression, takes MOPC and MONC past their gate rating at tt and ff_cold and their drain-to-source voltage to 5.12 V at ff_cold. These figures stand open in the cascode_vgd, stack_vgd and stack_vds rows.
 
 Transformer model
 -----------------
 
-The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. With 0.6 pF on each drain the model passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains (same run). The results table gives its efficiency at every corner (60.6 to 61.6%). A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
+The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.49 pF: the 0.22 pF MIM CD, 0.18 pF of MOPC's drain (junction and overlap at tt) and 0.09 pF of extracted wiring. With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 281 + j108 ohm between the drains (transformer testbench at tt, commit 756379f). The results table gives its efficiency at every corner (60.6 to 61.6%). A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9%) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance`): a primary 10% low or a coupling of 0.70 takes the lowest gain to 11.7 dB, and coupling the halves at 0.6 takes the compression point to 8.7 dBm. A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
 
 Not simulated
 -------------
@@ -259,6 +261,8 @@ Not simulated
 - Self-heating, ageing and electromigration of the 36 mA tail and the output devices.
 - The output compression point away from 1.9 GHz on the transistors. The model sweep gives it for the model only.
 - Compression and the tone gain at the cold crossings of the ranges (doc/crossings.rst).
+- The kit's RF model cards (rfmode) in the sign-off. One sparam and one compression run at tt and ss_hot with them moved every figure by under 0.1 dB (doc/failures.rst).
+- The gain steps and power-down, which are not built.
 
 Comparison with published work
 ------------------------------
@@ -292,22 +296,22 @@ Comparison with published work
      - 1.4 to 2.3 (balance within 1 dB)
      - 0.3 to 3.5 (best balance)
    * - gain (dB)
-     - 12.3 lowest, 16.1 at 1.9 GHz at tt (S21)
+     - 12.3 lowest, 16.0 at 1.9 GHz at tt (S21)
      - 19.1 at 1.85 GHz (S21)
      - 20 (small-signal)
      - 15
    * - output 1 dB compression (dBm)
-     - 10.2 at ss_hot, 11.6 at tt
+     - 9.6 at ss_hot, 11.2 at tt
      - 25
      - 18.2
      - not given
    * - amplitude / phase error
-     - 0.62 dB / 2.4 deg (mismatch, worst corner)
+     - 0.81 dB / 2.5 deg (mismatch, worst corner)
      - about 3 dB / not given
      - under 1 dB / up to 9 deg
      - under 0.3 dB / within 2 deg
    * - DC power (mW)
-     - 148.7
+     - 149.1
      - not given
      - not given
      - 21

@@ -126,7 +126,7 @@ After the first cut
    * - B2
      - The balun compresses first at ss_hot, because the common-gate device carries as much signal as bias current.
      - high
-     - The compression testbench prints each stage's share at the crossing. On the settled extracted core at ss_hot the balun gives -0.59 dB and the output stage -0.66 dB, and op1db is +9.54 dBm, under the row (C2).
+     - The compression testbench prints each stage's share at the crossing. On the settled extracted core at ss_hot the balun gives -0.59 dB and the output stage -0.66 dB, and op1db is +9.57 dBm, under the row (C2).
      - compression testbench
    * - B3
      - With VBOC near 2.2 V MOP has no margin at ss_hot, and +10 dBm at ss_hot has none on paper.
@@ -142,7 +142,7 @@ After the first cut
 After the drawn core and the model
 ----------------------------------
 
-Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the review of plan revision 3. D3 and D4 concern the gain steps and power-down, which are not built. Runs are on the extracted core at commit 9313913 or the commit after it, which changes only the testbench's step length, unless the row says otherwise.
+Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the review of plan revision 3. D3 and D4 concern the gain steps and power-down, which are not built. Runs are on the extracted core at commit 756379f (`make results`, `signoff sim`) unless the row names the commit of an attempt.
 
 .. list-table::
    :header-rows: 1
@@ -156,22 +156,22 @@ Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the 
    * - C1
      - The output cascodes pass their 3.3 V gate rating below compression at ff_cold, and 3 dB past it see 4.2 V gate to drain and 5.3 V drain to source.
      - high
-     - The compression testbench prints Vgs, Vgd and Vds of MOP, MON, MOPC and MONC at compression and 3 dB past, and project rows hold them (stack_vgd, stack_vgs, stack_vds, cascode_vgd). Settled, the stack holds at ss_hot and ss_cold and misses at tt (3.54 V, 4.68 V) and ff_cold (4.06 V, 5.11 V). A capacitive share costs 3 to 5 dB of compression. A lower tail with a higher cascode gate, set at each corner, holds every stack row at tt and ff_cold. The generator that makes them from the supply is not built, and the rows are pending (doc/failures.rst).
+     - The compression testbench prints Vgs, Vgd and Vds of MOP, MON, MOPC and MONC at compression and 3 dB past, and project rows hold them (stack_vgd, stack_vgs, stack_vds, cascode_vgd). Settled, the stack holds at ss_hot and ss_cold and misses at tt (3.55 V, 4.69 V) and ff_cold (4.07 V, 5.12 V). A capacitive share costs 3 to 5 dB of compression. A lower tail with a higher cascode gate, set at each corner, holds every stack row at tt and ff_cold. The generator that makes them from the supply is not built, and the rows are pending (doc/failures.rst).
      - compression testbench at every corner; doc/attempts/stack_*.md
    * - C2
      - The compression testbench stepped every 20 ns against bias networks of 12 to 50 ns and read 0.6 dB high at ss_hot.
      - high
-     - VBOUT from a PMOS follower of its replica and a 3.3 kohm gate feed for MCS, so the output settles to 0.01 dB about 80 ns into a step. The testbench holds a 300 ns reference and 100 ns steps. 200 ns steps move op1db at ss_hot by 0.001 dB (9.535 and 9.536 dBm). The model testbench's sweep holds the same steps. Settled, op1db misses at ss_hot (9.54 dBm) and is pending.
+     - VBOUT from a PMOS follower of its replica and a 3.3 kohm gate feed for MCS, so the output settles to 0.01 dB about 80 ns into a step. The testbench holds a 300 ns reference and 100 ns steps. 200 ns steps move op1db at ss_hot by 0.001 dB (9.574 and 9.575 dBm). The model testbench's sweep holds the same steps. Settled, op1db misses at ss_hot (9.57 dBm) and is pending.
      - compression testbench, run once at 100 and 200 ns at ss_hot (doc/failures.rst)
    * - C3
      - The binding rows at ss_hot rested on extracted drain capacitance and had 0.17 to 0.31 dB of margin.
      - high
-     - The drain capacitance is counted beside CD (0.22 pF MIM, 0.18 pF of MOPC's drain and 0.09 pF of wiring, about 0.49 pF a drain at tt). The 0.5 dB design target is not reached: the lowest gain at ss_hot is 12.23 dB and op1db 9.54 dBm. The transformer tolerance set is run by `make xfmr-tolerance` (doc/xfmr_tolerance.rst).
+     - The drain capacitance is counted beside CD (0.22 pF MIM, 0.18 pF of MOPC's drain and 0.09 pF of wiring, about 0.49 pF a drain at tt). The 0.5 dB design target is not reached: the lowest gain at ss_hot is 12.30 dB and op1db 9.57 dBm. The transformer tolerance set is run by `make xfmr-tolerance` (doc/xfmr_tolerance.rst).
      - sparam and compression at ss_hot; `make xfmr-tolerance`
    * - C4
      - At ss, 3.0 V, 85 C with best-case passives the lowest gain is 10.82 dB.
      - medium
-     - Rerun on the revision 3 layout: 10.73 dB, still listed. The gain at ss_hot falls to 11.55 dB with IREF at 80 uA and to 12.04 dB at 120 uA (sparam testbench, extracted core). The datasheet states both beside the operating conditions.
+     - Rerun on the revision 3 layout: 10.81 dB and 9.62 dBm, still listed. The lowest gain at ss_hot is 11.55 dB with IREF at 80 uA and 12.04 dB at 120 uA (sparam testbench, extracted core, commit 9313913, 12.23 dB at 100 uA there). The datasheet states both beside the operating conditions.
      - `make crossings` (doc/crossings.rst); datasheet
    * - C5
      - Power-down would put the drains at VDD with the cascode gates low.
@@ -199,4 +199,4 @@ Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the 
      - Secondaries are judged at constant transimpedance at 0.7 GHz (C7). Margin was sought in the balun's gain at the low edge: PMOS sources beside the balun loads raise the lowest gain at ss_hot to 12.81 dB, but op1db there falls to 9.40 dBm, because the balun's input current sets it. Not kept.
      - doc/attempts/op1db_*.md
 
-The review's lesser points: the RF model cards move every figure by under 0.1 dB (doc/failures.rst); the model testbench fits and compares on the same settled sweep, which reads the same transistor compression point as the compression testbench at tt (11.18 dBm); the crossings were rerun on the revision 3 layout; the compression testbench takes about 4 minutes of CPU a corner on the merged netlist against 20 minutes for the finger-by-finger one (README).
+The review's lesser points: the RF model cards move every figure by under 0.1 dB (doc/failures.rst); the model testbench fits and compares on the same settled steps and reads the transistors' compression point within 0.01 dB of the compression testbench at every corner; the crossings were rerun on the revision 3 layout; the compression testbench takes about 4 minutes of CPU a corner on the merged netlist against 20 minutes for the finger-by-finger one (README).

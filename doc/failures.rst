@@ -205,14 +205,19 @@ Compression read before the bias settled
 
 The revision 2 compression testbench stepped every 20 ns and read 10.17 dBm at ss_hot on the extracted core. A probe deck on the extracted core of commit c099085 at ss_hot held a -30 dBm reference for 600 ns and then -3.0, -1.5 and 0 dBm for 600 ns each. At the first step BALN fell 173 mV at once and kept moving for about 200 ns, because MCS rectifies the signal while its gate is held at its average through Cs, and the input node's upward shift (22 mV) reached the gate of MCS through Cs and decayed through the 10 kohm feed with about 50 ns. The common-mode part of that step reached GP and GN through the coupling capacitors, and VBOUT, the replica's own node at about 3 kohm, dipped 48 mV and recovered with about 45 ns. The output at -3.0 dBm read 9.62 to 9.80 dBm in the first 80 ns of the step and 9.54 dBm once settled, so the 20 ns steps read the dip, not the circuit.
 
-VBOUT is now driven by a PMOS source follower of the replica (102 uA, about 350 ohm), with a PMOS level diode at the follower's density so that the level is kept, and the gate feed of MCS is 3.3 kohm (about 10 ns with Cs). The same probe on commit 9313913 shows VBOUT dipping 32 mV and back within 40 ns, and the output within 0.01 dB of its settled value about 80 ns into the step, where before it was still 0.05 dB high after 200 ns. The gate of MCS keeps a small tail of about 27 ns (9 mV falling to 0.3 mV over 100 ns) that moves the output by under 0.002 dB. The compression testbench holds a 300 ns reference and 100 ns steps from -16 to +2 dBm. At ss_hot on the extracted core it reads 9.535 dBm with 100 ns steps and 9.536 dBm with 200 ns steps (the same deck with tref and tstep doubled), and 9.539 and 9.535 dBm with 80 and 160 ns (`signoff sim` runs on commit 9313913 and on the testbench of the following commit). The model testbench's transistor sweep holds its steps just as long.
+VBOUT is now driven by a PMOS source follower of the replica (102 uA, about 350 ohm), with a PMOS level diode at the follower's density so that the level is kept, and the gate feed of MCS is 3.3 kohm (about 10 ns with Cs). The same probe on commit 9313913 shows VBOUT dipping 32 mV and back within 40 ns, and the output within 0.01 dB of its settled value about 80 ns into the step, where before it was still 0.05 dB high after 200 ns. The gate of MCS keeps a small tail of about 27 ns (9 mV falling to 0.3 mV over 100 ns) that moves the output by under 0.002 dB. The compression testbench holds a 300 ns reference and 100 ns steps from -16 to +2 dBm. At ss_hot on the extracted core it reads 9.574 dBm with 100 ns steps and 9.575 dBm with 200 ns steps (the same deck with tref and tstep doubled, `signoff sim` on commit 756379f). On commit 9313913, before the follower's level diode was trimmed, 80 and 160 ns steps gave 9.539 and 9.535 dBm. The model testbench's transistor sweep holds its steps just as long.
 
-Settled, the row misses at ss_hot by 0.47 dB. The other corners hold it: 11.18 dBm at tt, 11.03 at ss_cold and 11.55 at ff_cold.
+Settled, the row misses at ss_hot by 0.43 dB. The other corners hold it: 11.20 dBm at tt, 11.07 at ss_cold and 11.57 at ff_cold (`make results` on commit 756379f).
 
 Quiescent power after the follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A first follower at 205 uA took the quiescent power at tt to 149.73 mW. The follower now runs at 102 uA, and the replica below it keeps its 102 uA feed with one unit leaving through the level diode (the replica devices narrowed to 1.35 um and 90 um so that their densities stay those of MOP and its level), which gives 149.34 mW (quiescent testbench, extracted core, commit 9313913).
+A first follower at 205 uA took the quiescent power at tt to 149.73 mW. The follower now runs at 102 uA, and the replica below it keeps its 102 uA feed with one unit leaving through the level diode (the replica devices narrowed to 1.35 um and 90 um so that their densities stay those of MOP and its level), which gives 149.34 mW on commit 9313913 and 149.13 mW on commit 756379f (quiescent testbench, extracted core).
+
+Offset of the VBOUT follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the level diode at the follower's density (40 um against 160 um at a quarter of the current), VBOUT came out about 10 mV above the replica at ss_hot, because the follower works at 2.2 V of Vsd and its feed's copy ratio is a little over four. The tail node rose with it, and the headroom testbench read 0.097 V above saturation on MOP at ss_hot and at ss_hot_passives_bcs, under the 0.1 V design target (`make headroom`, schematic, commit 9313913). A 36 um level diode takes the offset out (0.108 V on MOP at ss_hot, 0.107 V on the tail at ff_hot_3v0), and a 30 um one overshoots (0.130 V on MOP, the tail down to 0.192 V at ss_hot).
 
 Gate conductance of a many-finger device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,12 +253,12 @@ Three changes were tried on copies of commit 9313913 with the sparam and compres
      - 11.83
      - 9.16
 
-The plan expected a drain impedance 10% lower to give about 0.45 dB more output. On the settled extracted core it gave less, because at ss_hot the drains do not reach their trough (1.53 to 1.60 V against cascode sources near 1.29 V) and the compression is shared equally by the balun and the pair's input. At the input compression point (-2.9 dBm available) the matched input carries about 4.5 mA of peak signal current against the 3.9 mA bias of MCG, so the balun clips there whatever follows it. The row needs more gain at 1.9 GHz ahead of that point or more bias in the balun, and the quiescent power has 0.66 mW left at tt. It stays open with 9.54 dBm.
+The plan expected a drain impedance 10% lower to give about 0.45 dB more output. On the settled extracted core it gave less, because at ss_hot the drains do not reach their trough (1.53 to 1.60 V against cascode sources near 1.29 V) and the compression is shared equally by the balun and the pair's input. At the input compression point (-2.9 dBm available) the matched input carries about 4.5 mA of peak signal current against the 3.9 mA bias of MCG, so the balun clips there whatever follows it. The row needs more gain at 1.9 GHz ahead of that point or more bias in the balun, and the quiescent power has 0.87 mW left at tt. It stays open with 9.57 dBm (commit 756379f).
 
 Output stack stress
 ~~~~~~~~~~~~~~~~~~~
 
-On the settled extracted core the largest gate-to-drain voltage of the stack 3 dB past compression is 3.54 V at tt and 4.06 V at ff_cold (MOPC and MONC), and the largest drain-to-source voltage 4.68 and 5.11 V. ss_hot and ss_cold hold the rows (2.61 and 3.19 V, 3.85 and 4.37 V), and every gate-to-source voltage is under 2.1 V. At compression itself ff_cold reads 3.26 V and 4.39 V.
+On the settled extracted core the largest gate-to-drain voltage of the stack 3 dB past compression is 3.55 V at tt and 4.07 V at ff_cold (MOPC and MONC), and the largest drain-to-source voltage 4.69 and 5.12 V. ss_hot and ss_cold hold the rows (2.62 and 3.21 V, 3.86 and 4.38 V), and every gate-to-source voltage is 2.0 V or less. At compression itself ff_cold reads 3.27 V and 4.39 V (`make results` on commit 756379f).
 
 A capacitive share on the cascode gates (doc/attempts/stack_cascode_gate_share.md) brought the stress well inside the ratings but took 3 to 5 dB off the compression point, as the second review's D1 foresaw. A lower tail with a higher cascode gate, set by hand at each corner (doc/attempts/stack_tail_and_gate_ff_cold.md and stack_tail_and_gate_tt.md), holds every stack row: at ff_cold with the tail 34% lower and VBOC 0.7 V higher (3.03 V and 4.11 V, 10.09 dBm), and at tt with 15% and 0.35 V (3.27 V and 4.40 V, 11.06 dBm). At 3.0 V the rows hold with no change. The rows stay open until a generator in the bias block makes the tail and the cascode level from the supply over process and temperature; its knee must stay above 3.0 V at ss_hot, where the thresholds are low, and reach down to act at 3.3 V at tt.
 

@@ -2,7 +2,7 @@
 
 A wideband active-balun PA driver, a hard RF macro for the NB-IoT radio of a wearable patient monitor, on IHP SG13G2 with sg13_hv MOS only. It takes a single-ended 50 ohm input from 0.7 to 2.2 GHz to a balanced 100 ohm output for the external power amplifier, from one supply of 3.0 to 3.6 V over -20 to 85 C. Every figure is untrimmed.
 
-The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes.
+The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes. VBOUT, which takes the common-mode step of the coupling capacitors at every change of drive, is driven by a PMOS follower of its replica so that the bias settles within about 80 ns.
 
 ```
              +------------------------------ balun_core (drawn) ---------------------------------+
@@ -30,7 +30,7 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
 |---|---|---|
 | balun_driver | circuit/balun_driver.sp | top level (RFIN OUTP OUTN IREF VDD VSS), included by every testbench |
 | balun_core | circuit/balun_core.sp, layout/balun_core.tcl | balun, output pair, drain MIMs CD, stability and damping networks, bias decoupling; drawn |
-| balun_bias | circuit/balun_bias.sp | current mirror and replica stacks from IREF; stays schematic |
+| balun_bias | circuit/balun_bias.sp | current mirror, replica stacks and the VBOUT follower from IREF; stays schematic |
 | balun_xfmr | circuit/balun_xfmr.sp | 24 nH centre-tapped primary, 16 nH secondary, coupling 0.75, winding Q 10 at 1.9 GHz; a model |
 | balun_driver_model | model/balun_driver.va | Verilog-A model of the whole driver: input resistance, gain with band edges, Rapp AM-AM curve; compiled by OpenVAF (`make model`) |
 
@@ -78,7 +78,7 @@ CPU time of one run on the extracted core, ngspice on one thread, from `signoff 
 
 ## Use
 
-`make check` runs the tests of the measurement code, draws the core (`make layout`), runs `signoff run` on signoff/balun_core.toml (DRC, LVS, extraction and its one row) and on signoff/balun_driver.toml (every row on the extracted core), then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner. `make crossings` runs the sparam and balance testbenches at the crossings of the ranges that the four corners leave out, and the compression and function testbenches at the two hot ones, and `make headroom` prints the headroom of the signal-path devices on the schematic at the four corners and the four crossings; both are outside CI and recorded in doc/crossings.rst. `make layout-png` redraws doc/balun_core_layout.png.
+`make check` runs the tests of the measurement code, draws the core (`make layout`), extracts it and merges the fingers of each device (`make extracted`), runs `signoff run` on signoff/balun_core.toml (DRC, LVS, Magic's extraction and its one row) and on signoff/balun_driver.toml (every row on the merged netlist of the extracted core), then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner. `make crossings` runs the sparam and balance testbenches at the crossings of the ranges that the four corners leave out, and the compression and function testbenches at the two hot ones, and `make headroom` prints the headroom of the signal-path devices on the schematic at the four corners and the four crossings; both are outside CI and recorded in doc/crossings.rst. `make layout-png` redraws doc/balun_core_layout.png. `make xfmr-tolerance`, outside CI, runs the sparam and compression testbenches at ss_hot over the transformer's tolerance set and writes doc/xfmr_tolerance.rst.
 
 `make model` compiles the Verilog-A model with OpenVAF into build/model/balun_driver.osdi, which the model testbench loads. Outside CI, `make results` runs every testbench at every corner on the schematic and on the extracted core and writes the datasheet's tables (doc/results.rst, doc/stress.rst, doc/model_fit.rst), `make plots` draws its curves (doc/plot_*.png) from the same runs, `make model-sweep` fits the model at the four corners and sweeps it alone over the band (doc/model_sweep.txt and doc/model_sweep.png), and `make body-effect` tabulates the body effect of the signal-path devices (doc/body_effect.txt).
 
@@ -95,10 +95,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | folder | contents |
 |---|---|
 | circuit/ | hand-written SPICE, one block a file |
-| layout/ | Magic Tcl script that draws balun_core, and the KLayout script of its picture |
+| layout/ | Magic Tcl script that draws balun_core, the finger merge of its extracted netlist, and the KLayout script of its picture |
 | benches/ | ngspice testbenches, one a figure group, and the configurations of the crossings and the headroom runs |
 | measure/ | Tcl that turns waveforms into compression, stress, efficiency, burst and tone figures, and fits the model |
 | model/ | the Verilog-A model and the generator of its sweep over the band |
-| tests/ | tests of measure/ (`tclsh tests/run.tcl`), hand-written bad inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of measure/ and of the finger merge (`tclsh tests/run.tcl`), hand-written inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet with its generated tables and plots, design review, design failures, crossings and the layout picture |
