@@ -11,7 +11,7 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
        RSH    +-Cs-- MCS (VBCS) -- MCSC (VBCSC) -- RLN -- BALN --Cc-- GN -- MON -- MONC (VBOC) -- DN --+   centre tap to VDD
         |           tail MTAIL (VBTAIL), RC from DP to GP and DN to GN, damping from GP and GN to VBOUT       |
        VSS    +-------------------------------------------------------------------------------------+
- IREF -- balun_bias (current mirror, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
+ IREF -- balun_bias (current mirror, replicas, VBOUT follower, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
 ```
 
 ## Pins
@@ -20,8 +20,8 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
 |---|---|---|---|
 | RFIN | input | 0 V (1 kohm to VSS behind the DC block) | single-ended 50 ohm RF input |
 | OUTP, OUTN | output | set by the load (floating secondary) | balanced output into 100 ohm differential |
-| IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 214ec4d) | sinks the 100 uA reference current from the bench source |
-| VDD | supply | 3.0 to 3.6 V | 148.7 mW at 3.3 V, 27 C (quiescent testbench, extracted core, CI run on commit 214ec4d) |
+| IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 756379f) | sinks the 100 uA reference current from the bench source |
+| VDD | supply | 3.0 to 3.6 V | 149.1 mW at 3.3 V, 27 C (quiescent testbench, extracted core, `make results` on commit 756379f) |
 | VSS | ground | 0 V | ground and substrate |
 
 ## Blocks
@@ -42,39 +42,49 @@ The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 286 b
 
 ## Results
 
-The extracted figures come from the whole sign-off run (`make check`, the CI command) on commit 7869fd8, with the core extracted from its layout, the bias as schematic and the transformer as its model, and the schematic figures from `signoff sim` runs of the same testbenches with `--schematic` on commit 5a6122c, whose circuit is the same. The balance on the schematic and the model rows come from `make results` on commit ec17d72, which repeats every testbench at every corner on the schematic and on the extracted core and reproduced the extracted figures of the sign-off run. doc/datasheet.rst holds the whole table at every corner, with the model's figures beside them. The schematic no longer carries estimated wire capacitance, so it is lighter than the layout. Rows that are missed stand in signoff/pending.
+The figures come from `make results` on commit 756379f, which runs every testbench at every corner through `signoff sim`, on the schematic and on the extracted core: Magic's netlist of the drawn core with the fingers of each device merged (`make extracted`), the bias as schematic and the transformer as its model. The compression testbench lets the bias settle at every step (a 300 ns reference, then 100 ns steps), and doubling the steps moves the compression point at ss_hot by 0.001 dB. doc/datasheet.rst holds the whole table at every corner, with the model's figures beside them. Rows that are missed stand in signoff/pending.
 
 | row | limit | corner | schematic | extracted core |
 |---|---|---|---|---|
-| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.55 | 14.31 |
-| | | ss_hot | 11.77 (missed) | 12.31 |
-| | | ss_cold | 15.46 | 15.54 |
-| | | ff_cold | 15.47 | 15.26 |
-| highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst | -12.74 (ff_cold) | -9.15 (ss_hot) |
+| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.50 | 14.26 |
+| | | ss_hot | 11.77 (missed) | 12.30 |
+| | | ss_cold | 15.44 | 15.51 |
+| | | ff_cold | 15.39 | 15.18 |
+| highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst | -12.69 (ff_cold) | -9.19 (ss_hot) |
 | lowest Mu1 / Mu2, 10 MHz to 10 GHz | above 1 | worst | 1.052 / 1.107 | 1.052 / 1.107 |
-| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 10.08 | 11.63 |
-| | | ss_hot | 8.44 (missed) | 10.17 |
-| | | ss_cold | 9.83 (missed) | 11.46 |
-| | | ff_cold | 10.37 | 11.93 |
-| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.6 | 9.4 (missed, stretch) |
-| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | tt / ss_hot / ss_cold / ff_cold | 1.04 / 1.28 / 1.24 / 1.01 (missed) | 0.48 / 0.60 / 0.52 / 0.62 |
-| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst | 2.64 (ss_hot) | 2.35 (ff_cold) |
-| envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst, ff_cold | | 0.017 |
-| quiescent power (mW) | at most 150 | tt | 148.7 | 148.7 |
-| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | | 16.03 / 13.50 |
+| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 9.70 (missed) | 11.20 |
+| | | ss_hot | 7.93 (missed) | 9.57 (missed) |
+| | | ss_cold | 9.47 (missed) | 11.07 |
+| | | ff_cold | 10.02 | 11.57 |
+| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.0 | 8.5 (missed, stretch) |
+| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | worst | 1.35 (ss_hot, missed) | 0.81 (ff_cold) |
+| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst | 3.22 (ss_hot) | 2.53 (ff_cold) |
+| envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst | 0.017 (ff_cold) | 0.016 (ff_cold) |
+| quiescent power (mW) | at most 150 | tt | 149.13 | 149.13 |
+| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | 15.59 / 12.93 | 16.00 / 13.53 |
+| Verilog-A model against transistors, output 1 dB compression (dB) | at most 1 | worst | 0.113 (ff_cold) | 0.054 (ss_hot) |
 | transformer efficiency at 1.9 GHz (%), own row | at least 60 | worst, ss_hot | 60.6 (model) | 60.6 (model) |
-| Verilog-A model against transistors, output 1 dB compression (dB) | at most 1 | worst | 0.115 (ff_cold) | 0.048 (ss_cold) |
-| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 15.67 / 12.97 (missed) | 16.07 / 13.55 (missed) |
-| output cascode Vgd 3 dB past compression (V), own row | at most 3.3 | tt | 3.34 (missed) | 3.88 (missed) |
-| | | ss_hot | 2.41 | 2.90 |
-| | | ss_cold | 2.95 | 3.52 (missed) |
-| | | ff_cold | 3.89 (missed) | 4.36 (missed) |
+| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 15.62 / 12.97 (missed) | 16.02 / 13.55 (missed) |
+| stack Vgd at compression and 3 dB past (V), own rows stack_vgd and cascode_vgd | at most 3.3 | tt / ss_hot / ss_cold / ff_cold | 3.07 / 2.18 / 2.66 / 3.61 | 3.55 / 2.62 / 3.21 / 4.07 (missed at tt, ff_cold) |
+| stack Vgs (V), own row | at most 3.3 | worst, ss_hot | 1.98 | 2.00 |
+| stack Vds (V), own row | at most 4.5 | tt / ss_hot / ss_cold / ff_cold | 4.12 / 3.40 / 3.81 / 4.56 | 4.69 / 3.86 / 4.38 / 5.12 (missed at tt, ff_cold) |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. The extracted core meets every locked transistor row at the four corners. On the schematic the lowest gain misses at ss_hot, the compression point at ss_hot and ss_cold, and the amplitude balance in its worst mismatch sample at every corner, because the extracted drain capacitance (about 90 fF a drain in the netlist of `signoff extract`) moves the transformer's tuning down and raises its impedance. With no mismatch the schematic reads up to 0.94 dB of amplitude error at ss_hot, against 0.26 dB on the extracted core (balance testbench, commit 11bf301). At ss_hot the balun and the output stage share the compression at the crossing (-0.64 dB and -0.65 dB), while at the other corners the output stage takes most of it.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds except the output compression point at ss_hot, which is 0.43 dB short once the testbench lets the bias settle (the revision 2 testbench, stepping every 20 ns, read 10.17 dBm there). At the input compression point the matched input's peak current passes the 3.9 mA bias of the common-gate device, and the balun and the pair's input share the compression (-0.59 and -0.66 dB). The output stack holds its ratings at ss_hot and ss_cold and at the compression point at every corner, but 3 dB past compression MOPC and MONC see more than 3.3 V gate to drain and 4.5 V drain to source at tt and ff_cold. A lower tail with a higher cascode gate, set at each corner by hand, holds those rows (doc/attempts/stack_*.md); the generator that would make them from the supply is not built. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. The crossings of the ranges and the headroom of every signal-path device are in doc/crossings.rst, the transformer tolerance set in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
 
-The output cascodes' gate-to-drain voltage 3 dB past compression is over their 3.3 V rating at tt, ss_cold and ff_cold, where the drains peak near 6.8 V (ff_cold). The largest drain-to-source voltage of MOPC and MONC there is 5.4 V, and the drain junctions see at most the 6.8 V peak to the substrate. The balance at the crossings of the ranges and the headroom of every signal-path device are in doc/crossings.rst, and the design failures and the attempts on the open rows in doc/failures.rst.
+CPU time of one run at tt on this project's machine, ngspice on one thread a run, each testbench started with `signoff sim` while seven others ran beside it (balance runs its 20 samples on several cores and gives their sum):
 
-CPU time of one run on the extracted core, ngspice on one thread, from `signoff sim` runs on commit 5b46c70 (the final circuit but for a wider tail level diode, 160 um against 120 um): sparam 4.9 s, balance 1.6 s a sample, compression 630 to 670 s, burst 110 to 119 s, quiescent 22 s, function 82 to 89 s, transformer 0.8 s. The model testbench took 183 s of CPU at tt on commit afc2890 (177 to 184 s of wall time a corner in the parallel runs of `make results` on commit ec17d72), within its budget of 4 minutes. The whole CI run took 14 minutes on 8 cores (828 s wall, `.ci/run` in a fresh clone of commit 214ec4d with an empty HOME, with the model testbench at the four corners and three planted faults). On the schematic the compression testbench takes 45 to 48 s, because Magic extracts every finger as a device (500 transistors against 10 in the core's schematic). The compression time is over the design budget of 3 minutes a corner.
+| testbench | commit c099085, finger by finger, 20 ns steps | commit 756379f, merged fingers, settled steps |
+|---|---|---|
+| sparam | 12.4 s | 5.6 s |
+| balance, 20 samples | 73.3 s | 16.8 s |
+| transformer | 1.9 s | 1.6 s |
+| compression | 1232 s | 253 s |
+| burst | 234 s | 23.0 s |
+| quiescent | 57.6 s | 9.4 s |
+| function | 192 s | 19.6 s |
+| model | 331 s | 129 s |
+
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME, both configurations and the three planted faults) is recorded below.
 
 ## Use
 
