@@ -84,7 +84,7 @@ CPU time of one run at tt on this project's machine, ngspice on one thread a run
 | function | 192 s | 19.6 s |
 | model | 331 s | 129 s |
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME, both configurations and the three planted faults) is recorded below.
+The whole CI run, `.ci/run` in a fresh clone of commit 45c8512 with an empty HOME, took 360 s of wall time and 1961 s (32.7 minutes) of CPU on this 8-core machine, with both configurations whole and the three planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 13 of 20 spec items met and every failing row on the pending list. The compression testbench takes about 4 minutes of CPU a corner, at the plan's budget.
 
 ## Use
 
@@ -96,8 +96,8 @@ Planted faults, each applied by signoff to a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/bias_lines_swapped.patch | VBCG and VBCS swapped at the top level | function row, tone gain 6.33 dB at tt (function testbench, extracted core, commit 214ec4d with the patch) |
-| tests/faults/tail_replica_two_fingers.patch | tail replica drawn with two fingers, tail current halved; the model's fitted gain and saturation level fall | gain row, 10.85 dB at ss_hot (sparam testbench, extracted core, commit 214ec4d with the patch) |
+| tests/faults/bias_lines_swapped.patch | VBCG and VBCS swapped at the top level | function row, tone gain 4.00 to 7.44 dB over the corners (function testbench, extracted core, CI run on commit 45c8512) |
+| tests/faults/tail_replica_two_fingers.patch | tail replica drawn with two fingers, tail current halved; the model's fitted gain and saturation level fall | gain row, 10.84 dB at ss_hot (sparam testbench, extracted core, CI run on commit 45c8512) |
 | tests/faults/gn_tower_on_gp.patch | the GN gate tower's via dropped on GP in the layout | LVS of balun_core |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF, Magic, Netgen, KLayout, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`, and gnuplot for the plots. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
