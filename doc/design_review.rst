@@ -101,7 +101,7 @@ After the first cut
    * - A4
      - Devices sat at the saturation edge (the tail 16 mV above at ff, 85 C, 3.0 V).
      - medium
-     - A headroom testbench prints Vds minus the saturation voltage of the ten signal-path devices. The smallest is 0.105 V (MOP at ss_hot) over the four corners and four crossings (schematic).
+     - A headroom testbench prints Vds minus the saturation voltage of the ten signal-path devices. The smallest is 0.107 V (MTAIL at ff_hot_3v0, 0.108 V on MOP at ss_hot) over the four corners and four crossings (schematic, `make headroom` on commit 756379f).
      - `make headroom`, recorded in doc/crossings.rst
    * - A5
      - The stress figures were taken at the end of a sweep 7 to 8 dB past compression, which described no operating condition.

@@ -85,10 +85,10 @@ With the primary halves coupled at 0.5, the common-mode inductance at the centre
 
 The halves are coupled at 0.5, and the tail was raised by 3.5% within the power limit, which gave 10.19 dBm at ss_hot.
 
-Open rows
----------
+Open rows of revision 2
+-----------------------
 
-Each attempt changed the circuit, was run with the sparam and compression testbenches, and was judged on gain and compression together. The design budget had put the output 1 dB compression point at ss_hot exactly at the limit.
+These rows were judged with the revision 2 compression testbench, which stepped every 20 ns before the bias had settled (see Revision 3 below). Each attempt changed the circuit, was run with the sparam and compression testbenches, and was judged on gain and compression together. The design budget had put the output 1 dB compression point at ss_hot exactly at the limit.
 
 Gain and output compression at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

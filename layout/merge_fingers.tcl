@@ -1,12 +1,7 @@
 # usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED
-# Magic writes each finger of a MOS as its own device. Fingers that share gate,
-# bulk, width, length and model and join the same two nets are written here as
-# one device with m counting them and the mean junction areas and perimeters, so
-# the drawn junctions add up as they are. Every other line passes through
-# unchanged, the wiring capacitance among them.
-# m and not a summed w with ng: the kit's psp card gives a w=300u ng=30 device
-# about 14 times the gate conductance at 2 GHz of thirty 10 um fingers, while
-# m=30 reproduces the fingers exactly.
+# fingers are counted with m, not summed into w with ng: the kit's psp card gives
+# a w=300u ng=30 device about 14 times the gate conductance at 2 GHz of thirty
+# 10 um fingers, while m=30 reproduces the fingers exactly
 
 namespace eval merge {}
 
