@@ -31,7 +31,9 @@ xmcsr VBCS VBCS VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 * the level diode sets the tail node near 0.6 V and follows the threshold
 * 4 units in, 1 unit leaves through the pmos level diode
 xmp5 vbref pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
+* 1.35 um at the remaining 77 uA, mop's 57 uA/um
 xmo vbref vbref ro VSS sg13_hv_nmos w=1.35u l=0.45u ng=1
+* 90 um keeps the level's density at 77 uA
 xmlo ro ro VSS VSS sg13_hv_nmos w=90u l=0.45u ng=9
 
 * vbout follower
@@ -40,9 +42,11 @@ xmlo ro ro VSS VSS sg13_hv_nmos w=90u l=0.45u ng=9
 * level diode, 36 um against the follower's 160 um: at a quarter of its current it runs
 * 1.1 times denser, which takes out the follower's offset of about 10 mV at ss_hot
 xmpl vbg vbg vbref vbref sg13_hv_pmos w=36u l=1u ng=18
+* one 25 uA unit from iref
 xmnl vbg IREF VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-* 102 uA in weak inversion, about 350 ohm; well on its source as in the diode
+* 4 units, 102 uA
 xmpfs VBOUT pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
+* 160 um keeps 102 uA in weak inversion, about 350 ohm; well on its source as in the diode
 xmpf VSS vbg VBOUT VBOUT sg13_hv_pmos w=160u l=1u ng=80
 
 * balun cascode, replica of mcgc on a level diode

@@ -3,7 +3,7 @@ Wideband active-balun PA driver
 
 The driver takes a single-ended 50 ohm signal from 0.7 to 2.2 GHz to a balanced 100 ohm output for an external power amplifier. It is a hard macro on IHP SG13G2 with sg13_hv MOS only, supplied from 3.0 to 3.6 V over -20 to 85 C, and it is untrimmed.
 
-A cascoded common-gate/common-source balun splits the input. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. Both paths are cascoded (MCGC, MCSC) and loaded by 275 ohm poly resistors. The balun outputs BALP and BALN are AC-coupled to a cascode differential pair (MOP/MON under MOPC/MONC) on a 36 mA tail, whose drains DP and DN drive the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its pair gate is the stability network, and 2 kohm from each pair gate to the decoupled VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line, every cascode gate comes from a ground-referenced replica stack, and VBOUT is driven by a PMOS follower of its replica so that the common-mode step of the coupling capacitors at a change of drive is gone within about 80 ns. The gain steps and power-down of the later revision are not built.
+A cascoded common-gate/common-source balun splits the input. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. Both paths are cascoded (MCGC, MCSC) and loaded by 275 ohm poly resistors. The balun outputs BALP and BALN are AC-coupled to a cascode differential pair (MOP/MON under MOPC/MONC) on a 36 mA tail, whose drains DP and DN drive the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its pair gate is the stability network, and 2 kohm from each pair gate to the decoupled VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line, every cascode gate comes from a ground-referenced replica stack, and VBOUT is driven by a PMOS follower of its replica so that the common-mode step of the coupling capacitors at a change of drive is gone within about 80 ns (probe deck at ss_hot on the extracted core, doc/failures.rst). The gain steps and power-down of the later revision are not built.
 
 ::
 
@@ -250,7 +250,7 @@ The rated input power lies above the input compression point at every corner, by
 Transformer model
 -----------------
 
-The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.49 pF: the 0.22 pF MIM CD, 0.18 pF of MOPC's drain (junction and overlap at tt) and 0.09 pF of extracted wiring. With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 281 + j108 ohm between the drains (transformer testbench at tt, commit 756379f). The results table gives its efficiency at every corner (60.6 to 61.6%). A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9%) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance`): a primary 10% low or a coupling of 0.70 takes the lowest gain to 11.75 and 11.73 dB, and coupling the halves at 0.6 takes the compression point to 8.73 dBm (run on commit 87ecd9f). A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
+The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.49 pF: the 0.22 pF MIM CD, 0.18 pF of MOPC's drain (junction and overlap, from the operating point of the sparam deck at tt on the extracted core of commit 9313913) and 0.09 pF of wiring (the merged netlist of `make extracted`). With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 281 + j108 ohm between the drains (transformer testbench at tt, commit 756379f). The results table gives its efficiency at every corner (60.6 to 61.6%). A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9% in the transformer testbench at tt on commit 9313913, model) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance`): a primary 10% low or a coupling of 0.70 takes the lowest gain to 11.75 and 11.73 dB, and coupling the halves at 0.6 takes the compression point to 8.73 dBm (run on commit 87ecd9f). A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
 
 Not simulated
 -------------

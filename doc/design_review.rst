@@ -186,7 +186,7 @@ Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the 
    * - C7
      - Capping the secondary capacitance at 0.3 pF kept the transformer far from its 77% bound.
      - high
-     - The transformer testbench prints the bound (76.7%) and the efficiency over the drain resistance beside the efficiency. Judged with the transimpedance at 0.7 GHz held, the best secondary found (13 nH with 0.47 pF) gives 62.9% against 61.2%, and in the whole driver it costs 0.45 dB of gain at 2.2 GHz for 0.03 dB of compression at ss_hot, so the committed secondary is kept.
+     - The transformer testbench prints the bound (76.7%) and the efficiency over the drain resistance beside the efficiency. Judged with the transimpedance at 0.7 GHz held, the best secondary found (13 nH with 0.47 pF) gives 62.9% against 61.2% (transformer testbench at tt, commit 9313913, model), and in the whole driver it costs 0.45 dB of gain at 2.2 GHz for 0.03 dB of compression at ss_hot, so the committed secondary is kept.
      - transformer testbench; doc/attempts/op1db_secondary_13n.md
    * - D1
      - A cascode gate that follows a third of its drain hands the trough to MOP at ss_hot.

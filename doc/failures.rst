@@ -222,7 +222,7 @@ With the level diode at the follower's density (40 um against 160 um at a quarte
 Gate conductance of a many-finger device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn core is extracted finger by finger (about 500 devices), which made the compression testbench take 1232 s of CPU at tt on this machine. Merging the fingers into one device with w summed and ng counted changed the driver's figures (gain at 1.9 GHz 15.24 against 16.07 dB, S11 -11.0 against -9.6 dB at tt), although the operating point was the same to every printed digit. In a trial deck at tt (Vgs 1.0 V, Vds 2.0 V), the kit's PSP card gives a device of w=300u ng=30 a real gate current at 2 GHz of 1.36 mA per volt of drive against 0.095 mA for thirty 10 um fingers, about 14 times as much, while m=30 on one finger reproduces the thirty fingers exactly. The merged netlist (`make extracted`, layout/merge_fingers.tcl) therefore counts fingers with m. It gives the same sparam figures as Magic's netlist to the last printed digit at tt, and the circuit rows are simulated on it. The schematics keep their ng devices, so their input network is lossier than the drawn core's, which is part of why the schematic reads a better S11 than the extraction.
+The drawn core is extracted finger by finger (about 500 devices), which made the compression testbench take 1232 s of CPU at tt on this machine (commit c099085). Merging the fingers into one device with w summed and ng counted changed the driver's figures (gain at 1.9 GHz 15.24 against 16.07 dB, S11 -11.0 against -9.6 dB, sparam testbench at tt on the extracted core of commit c099085), although the operating point was the same to every printed digit (.op of the same deck). In a trial deck at tt (Vgs 1.0 V, Vds 2.0 V), the kit's PSP card gives a device of w=300u ng=30 a real gate current at 2 GHz of 1.36 mA per volt of drive against 0.095 mA for thirty 10 um fingers, about 14 times as much, while m=30 on one finger reproduces the thirty fingers exactly. The merged netlist (`make extracted`, layout/merge_fingers.tcl) therefore counts fingers with m. It gives the same sparam figures as Magic's netlist to the last printed digit at tt (same run), and the circuit rows are simulated on it. The schematics keep their ng devices, so their input network is lossier than the drawn core's, which is part of why the schematic reads a better S11 than the extraction.
 
 Compression at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 A wideband active-balun PA driver, a hard RF macro for the NB-IoT radio of a wearable patient monitor, on IHP SG13G2 with sg13_hv MOS only. It takes a single-ended 50 ohm input from 0.7 to 2.2 GHz to a balanced 100 ohm output for the external power amplifier, from one supply of 3.0 to 3.6 V over -20 to 85 C. Every figure is untrimmed.
 
-The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes. VBOUT, which takes the common-mode step of the coupling capacitors at every change of drive, is driven by a PMOS follower of its replica so that the bias settles within about 80 ns.
+The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes. VBOUT, which takes the common-mode step of the coupling capacitors at every change of drive, is driven by a PMOS follower of its replica so that the bias settles within about 80 ns (probe deck at ss_hot on the extracted core, doc/failures.rst).
 
 ```
              +------------------------------ balun_core (drawn) ---------------------------------+

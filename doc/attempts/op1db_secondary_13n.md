@@ -1,7 +1,7 @@
 Output compression at ss_hot, attempt 3: 13 nH secondary
 ========================================================
 
-Change on top of attempt 2: the secondary of the transformer candidates with the best efficiency over drain resistance at constant transimpedance at 0.7 GHz, 13 nH (1.625 ohm DC and 13.9 ohm in parallel with 50 nH) with a 0.47 pF MIM (17.6 um) on the damping resistor. It passes 62.9% of the primary power at 1.9 GHz against 61.2% (transformer testbench at tt). Runs: the sparam and compression testbenches at ss_hot on a copy of commit 9313913 with the changes, extracted core, no mismatch.
+Change on top of attempt 2: the secondary of the transformer candidates with the best efficiency over drain resistance at constant transimpedance at 0.7 GHz, 13 nH (1.625 ohm DC and 13.9 ohm in parallel with 50 nH) with a 0.47 pF MIM (17.6 um) on the damping resistor. It passes 62.9% of the primary power at 1.9 GHz against 61.2% (transformer testbench at tt on a copy of commit 9313913, model). Runs: the sparam and compression testbenches at ss_hot on a copy of commit 9313913 with the changes, extracted core, no mismatch.
 
 | figure | committed | attempt 2 | attempt 3 |
 |---|---|---|---|
