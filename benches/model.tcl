@@ -67,7 +67,7 @@ proc main {} {
 
     # transistors
     set transistors [file join $folder transistors]
-    set dut [join [list ".include $header" ".include $netlist" [driver_netlist $root {balun_core balun_bias}] \
+    set dut [join [list ".include $header" ".include $netlist" [driver_netlist $root {balun_core balun_bias balun_knee balun_hot}] \
         "xdut rfin outp outn iref vdd 0 balun_driver" "vdd vdd 0 {vdd}" "iref vdd iref 100u" ""] \n]
     decks::run $transistors model_response.sp $dut
     decks::run $transistors model_steps.sp $dut

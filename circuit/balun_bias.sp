@@ -1,4 +1,4 @@
-.subckt balun_bias IREF VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC VDD VSS
+.subckt balun_bias IREF VBCG VBCS VBCAS VBCSC VBOC VBOCF VBOUT VBTAIL VBREF VBSRC VDD VSS
 
 * reference and pmos master, 25 uA unit
 * 1 um nmos fingers throughout to avoid narrow-width error
@@ -7,8 +7,9 @@ xmn1 pm IREF VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * 1.6 uA/um, so a copy stays saturated with 0.2 V across it under vboc at 3.0 V
 xmpr pm pm VDD VDD sg13_hv_pmos w=16u l=1u ng=8
 
-* tail, 228 uA in one 10 um finger, 1/160 of mtail
-xmp1 VBTAIL pm VDD VDD sg13_hv_pmos w=146u l=1u ng=73
+* tail, 128 uA in one 10 um finger, 1/280 of mtail
+* balun_hot adds to it above about 40 c and balun_knee takes from it above the knee
+xmp1 VBTAIL pm VDD VDD sg13_hv_pmos w=82u l=1u ng=41
 xmt VBTAIL VBTAIL VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * input sink, 130 uA in one 10 um finger, 1/30 of msrc
@@ -30,18 +31,20 @@ xmcsr VBCS VBCS VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 * output pair replica at the density of mop
 * the level diode sets the tail node near 0.6 V and follows the threshold
 * 4 units in, 1 unit leaves through the pmos level diode
-xmp5 vbref pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
+* balun_hot adds a share at 85 c that keeps this stack at mop's density
+xmp5 VBREF pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
 * 1.35 um at the remaining 77 uA, mop's 57 uA/um
-xmo vbref vbref ro VSS sg13_hv_nmos w=1.35u l=0.45u ng=1
-* 90 um keeps the level's density at 77 uA
-xmlo ro ro VSS VSS sg13_hv_nmos w=90u l=0.45u ng=9
+xmo VBREF VBREF ro VSS sg13_hv_nmos w=1.35u l=0.45u ng=1
+* 190 um sets the tail node about 0.1 V lower than mop alone needs, which the
+* 2800 um tail can spare and which mop needs when the hot share raises its current
+xmlo ro ro VSS VSS sg13_hv_nmos w=190u l=0.45u ng=19
 
 * vbout follower
 * the coupling capacitors hand vbout a common-mode step at every change of
 * drive, so vbout is a pmos follower of the replica, not the replica's own node
 * level diode, 36 um against the follower's 160 um: at a quarter of its current it runs
 * 1.1 times denser, which takes out the follower's offset of about 10 mV at ss_hot
-xmpl vbg vbg vbref vbref sg13_hv_pmos w=36u l=1u ng=18
+xmpl vbg vbg VBREF VBREF sg13_hv_pmos w=36u l=1u ng=18
 * one 25 uA unit from iref
 xmnl vbg IREF VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * 4 units, 102 uA
@@ -55,10 +58,15 @@ xmp6 VBCAS pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
 xmcgcr VBCAS VBCAS lcas VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 xmlcas lcas lcas VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1
 
-* output cascode, replica of mopc on a level diode
+* output cascode floor, replica of mopc on a level diode
 * the level diode runs dense, so its overdrive grows at the hot and slow
 * corners as the saturation voltages of mop and the tail do
-xmp7 VBOC pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
-xmocr VBOC VBOC loc VSS sg13_hv_nmos w=3.5u l=0.6u ng=1
+xmp7 VBOCF pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
+xmocr VBOCF VBOCF loc VSS sg13_hv_nmos w=3.5u l=0.6u ng=1
 xmloc loc loc VSS VSS sg13_hv_nmos w=1.6u l=0.45u ng=1
+
+* supply lift over the floor
+* balun_knee passes its lift current from VBOC to VBOCF through this resistor,
+* so the floor's replica keeps its own current
+xrlift VBOC VBOCF VSS rppd w=1u l=83u
 .ends balun_bias

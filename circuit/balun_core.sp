@@ -65,11 +65,12 @@ xrdn GN VBOUT VSS rppd w=1u l=7.44u
 * 18 mA a side, 300 um trades gm against the gate capacitance at balp and baln
 xmop sp GP tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
 xmon sn GN tail VSS sg13_hv_nmos w=300u l=0.45u ng=30
-* l 0.6 um for 3.3 V gate to drain, wide for low vdsat at the trough
-xmopc DP VBOC sp VSS sg13_hv_nmos w=600u l=0.6u ng=60
-xmonc DN VBOC sn VSS sg13_hv_nmos w=600u l=0.6u ng=60
-* 36 mA tail, wide for low vdsat since it carries only common mode
-xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=1600u l=0.6u ng=160
+* l 0.6 um for 3.3 V gate to drain; 800 um keeps vgs low enough that mop holds
+* 0.1 V above saturation at 85 C, where the tail runs a fifth higher
+xmopc DP VBOC sp VSS sg13_hv_nmos w=800u l=0.6u ng=80
+xmonc DN VBOC sn VSS sg13_hv_nmos w=800u l=0.6u ng=80
+* 36 mA tail at 27 C, 43 mA at 85 C; 2800 um for low vdsat at the hot, fast crossing
+xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=2800u l=0.6u ng=280
 
 * drain tuning
 * 0.22 pF mim, 0.18 pF of mopc's drain (junction and overlap, tt) and 0.09 pF of

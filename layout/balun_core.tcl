@@ -5,8 +5,8 @@ set cgc  {5 0.45 20}            ;# xmcgc
 set cs   {5 0.45 47}            ;# xmcs
 set csc  {5 0.45 20}            ;# xmcsc
 set pair {10 0.45 15}           ;# xmop, xmon, two groups each
-set casc {10 0.6 30}            ;# xmopc, xmonc, two groups each
-set tail {10 0.6 40}            ;# xmtail, four groups
+set casc {10 0.6 40}            ;# xmopc, xmonc, two groups each
+set tail {10 0.6 70}            ;# xmtail, four groups
 
 # sizes: poly resistors as {width, length}
 set rsh {1 3.6}                 ;# xrsh

@@ -1,0 +1,171 @@
+.subckt balun_knee VDD VSS ICUT ILIFT ILIFTR
+
+* supply divider
+* the knee is tap's balance voltage times (1 + r1/r2), with r1 = r1a + r1b,
+* and the sink takes (VDD - knee)/r1, 7.7 uA/V
+xr1a VDD filter VSS rppd w=1u l=300u
+xr1b filter tap VSS rppd w=1u l=200u
+* knee trim, 1 um of length moves it by 8 mV
+xr2 tap VSS VSS rppd w=1u l=261.7u
+* 4.7 pF on r1a parallel r1b, 146 ns
+xcf1 filter VSS cap_cmim w=28u l=28u
+xcf2 filter VSS cap_cmim w=28u l=28u
+xcf3 filter VSS cap_cmim w=28u l=28u
+xcf4 filter VSS cap_cmim w=28u l=28u
+
+* bandgap comparator
+* a brokaw pair with its bases on tap balances when tap reaches the bandgap
+* voltage, so it is both the reference and the error amplifier, and it has
+* no state without current while the divider is powered
+* the models give each hbt its own area error of about 8 %, so each side
+* averages 40 devices; the unit side runs at 8 times the current of the wide side
+xunit1 unit tap emitter VSS npn13G2 Nx=1
+xunit2 unit tap emitter VSS npn13G2 Nx=1
+xunit3 unit tap emitter VSS npn13G2 Nx=1
+xunit4 unit tap emitter VSS npn13G2 Nx=1
+xunit5 unit tap emitter VSS npn13G2 Nx=1
+xunit6 unit tap emitter VSS npn13G2 Nx=1
+xunit7 unit tap emitter VSS npn13G2 Nx=1
+xunit8 unit tap emitter VSS npn13G2 Nx=1
+xunit9 unit tap emitter VSS npn13G2 Nx=1
+xunit10 unit tap emitter VSS npn13G2 Nx=1
+xunit11 unit tap emitter VSS npn13G2 Nx=1
+xunit12 unit tap emitter VSS npn13G2 Nx=1
+xunit13 unit tap emitter VSS npn13G2 Nx=1
+xunit14 unit tap emitter VSS npn13G2 Nx=1
+xunit15 unit tap emitter VSS npn13G2 Nx=1
+xunit16 unit tap emitter VSS npn13G2 Nx=1
+xunit17 unit tap emitter VSS npn13G2 Nx=1
+xunit18 unit tap emitter VSS npn13G2 Nx=1
+xunit19 unit tap emitter VSS npn13G2 Nx=1
+xunit20 unit tap emitter VSS npn13G2 Nx=1
+xunit21 unit tap emitter VSS npn13G2 Nx=1
+xunit22 unit tap emitter VSS npn13G2 Nx=1
+xunit23 unit tap emitter VSS npn13G2 Nx=1
+xunit24 unit tap emitter VSS npn13G2 Nx=1
+xunit25 unit tap emitter VSS npn13G2 Nx=1
+xunit26 unit tap emitter VSS npn13G2 Nx=1
+xunit27 unit tap emitter VSS npn13G2 Nx=1
+xunit28 unit tap emitter VSS npn13G2 Nx=1
+xunit29 unit tap emitter VSS npn13G2 Nx=1
+xunit30 unit tap emitter VSS npn13G2 Nx=1
+xunit31 unit tap emitter VSS npn13G2 Nx=1
+xunit32 unit tap emitter VSS npn13G2 Nx=1
+xunit33 unit tap emitter VSS npn13G2 Nx=1
+xunit34 unit tap emitter VSS npn13G2 Nx=1
+xunit35 unit tap emitter VSS npn13G2 Nx=1
+xunit36 unit tap emitter VSS npn13G2 Nx=1
+xunit37 unit tap emitter VSS npn13G2 Nx=1
+xunit38 unit tap emitter VSS npn13G2 Nx=1
+xunit39 unit tap emitter VSS npn13G2 Nx=1
+xunit40 unit tap emitter VSS npn13G2 Nx=1
+xwide1 wide tap ptat VSS npn13G2 Nx=10
+xwide2 wide tap ptat VSS npn13G2 Nx=10
+xwide3 wide tap ptat VSS npn13G2 Nx=10
+xwide4 wide tap ptat VSS npn13G2 Nx=10
+xwide5 wide tap ptat VSS npn13G2 Nx=10
+xwide6 wide tap ptat VSS npn13G2 Nx=10
+xwide7 wide tap ptat VSS npn13G2 Nx=10
+xwide8 wide tap ptat VSS npn13G2 Nx=10
+xwide9 wide tap ptat VSS npn13G2 Nx=10
+xwide10 wide tap ptat VSS npn13G2 Nx=10
+xwide11 wide tap ptat VSS npn13G2 Nx=10
+xwide12 wide tap ptat VSS npn13G2 Nx=10
+xwide13 wide tap ptat VSS npn13G2 Nx=10
+xwide14 wide tap ptat VSS npn13G2 Nx=10
+xwide15 wide tap ptat VSS npn13G2 Nx=10
+xwide16 wide tap ptat VSS npn13G2 Nx=10
+xwide17 wide tap ptat VSS npn13G2 Nx=10
+xwide18 wide tap ptat VSS npn13G2 Nx=10
+xwide19 wide tap ptat VSS npn13G2 Nx=10
+xwide20 wide tap ptat VSS npn13G2 Nx=10
+xwide21 wide tap ptat VSS npn13G2 Nx=10
+xwide22 wide tap ptat VSS npn13G2 Nx=10
+xwide23 wide tap ptat VSS npn13G2 Nx=10
+xwide24 wide tap ptat VSS npn13G2 Nx=10
+xwide25 wide tap ptat VSS npn13G2 Nx=10
+xwide26 wide tap ptat VSS npn13G2 Nx=10
+xwide27 wide tap ptat VSS npn13G2 Nx=10
+xwide28 wide tap ptat VSS npn13G2 Nx=10
+xwide29 wide tap ptat VSS npn13G2 Nx=10
+xwide30 wide tap ptat VSS npn13G2 Nx=10
+xwide31 wide tap ptat VSS npn13G2 Nx=10
+xwide32 wide tap ptat VSS npn13G2 Nx=10
+xwide33 wide tap ptat VSS npn13G2 Nx=10
+xwide34 wide tap ptat VSS npn13G2 Nx=10
+xwide35 wide tap ptat VSS npn13G2 Nx=10
+xwide36 wide tap ptat VSS npn13G2 Nx=10
+xwide37 wide tap ptat VSS npn13G2 Nx=10
+xwide38 wide tap ptat VSS npn13G2 Nx=10
+xwide39 wide tap ptat VSS npn13G2 Nx=10
+xwide40 wide tap ptat VSS npn13G2 Nx=10
+* 1 uA in the wide side at 27 C
+xrptat ptat emitter VSS rppd w=1u l=440u
+* flat temperature coefficient, tap balances at 1.046 V
+xremitter emitter VSS VSS rppd w=1u l=178u
+
+* collector cascodes
+* the cascode gates follow tap, not the divider: a supply step on a divider tap
+* charged the wide collectors through the mirror and stalled the loop for 2 us
+xmcw wide cascode mirror VSS sg13_hv_nmos w=4u l=1u ng=1
+xmcu unit cascode out VSS sg13_hv_nmos w=8u l=1u ng=2
+xmpf VSS tap cascode cascode sg13_hv_pmos w=8u l=1u ng=2
+
+* mirror load, 1 to 8
+* long for matching: 1 % of ratio error moves tap by 4.7 mV
+xmpm mirror mirror VDD VDD sg13_hv_pmos w=2u l=14u ng=1
+xmpo out mirror VDD VDD sg13_hv_pmos w=16u l=14u ng=8
+* dominant pole, to VDD so that supply ripple does not reach the sink
+xcout out VDD cap_cmim w=16u l=16u
+* below the knee out would rise to VDD; held about 0.5 V short of the sink
+* threshold to shorten the slew when the supply crosses the knee
+xmcl filter mirror out VDD sg13_hv_pmos w=2u l=1u ng=1
+
+* bias branch
+* hbts on tap with their own emitter resistor, so this branch does not load
+* the comparator; it starts with the divider
+xbias1 bias_collector tap bias_emitter VSS npn13G2 Nx=1
+xbias2 bias_collector tap bias_emitter VSS npn13G2 Nx=1
+xbias3 bias_collector tap bias_emitter VSS npn13G2 Nx=1
+xbias4 bias_collector tap bias_emitter VSS npn13G2 Nx=1
+* clamp: 2 uA at 27 C, ICUT clamps near 120 uA and follows this current
+xrbias bias_emitter VSS VSS rppd w=0.5u l=393u
+xmcb bias_collector filter bias VSS sg13_hv_nmos w=2u l=1u ng=1
+xmpb bias bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
+xmpr reference bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
+xmpc cascode bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
+* the sink draws at most twice this 8 uA, so it cannot hold tap below hbt
+* turn-on while the comparator is still starting
+xmplim limit bias VDD VDD sg13_hv_pmos w=8u l=12u ng=4
+
+* sink
+* the level diode raises the sink threshold above the clamp on out at ff, 85 C
+xmpl level level limit limit sg13_hv_pmos w=4u l=2u ng=1
+xmp sense out level level sg13_hv_pmos w=4u l=2u ng=1
+xmn0 sense sense VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+* twice the sense diode
+xms tap sense VSS VSS sg13_hv_nmos w=8u l=2u ng=4
+
+* sink copies
+* cascoded so that each copy works at the drain voltage of the sense diode
+xmn1 lift_copy sense VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+xmn1c lift reference lift_copy VSS sg13_hv_nmos w=4u l=1u ng=2
+* 17 times the sense diode, 65 uA/V
+xmnr iliftr_copy sense VSS VSS sg13_hv_nmos w=68u l=2u ng=34
+xmnrc ILIFTR reference iliftr_copy VSS sg13_hv_nmos w=34u l=1u ng=17
+xmpd lift lift VDD VDD sg13_hv_pmos w=8u l=1u ng=2
+* 17 times the sense diode, 65 uA/V
+xmplo ILIFT lift VDD VDD sg13_hv_pmos w=136u l=1u ng=34
+* slope: 7.5 times the sense diode, then 10 times in the output, 290 uA/V
+xmp3 chain lift VDD VDD sg13_hv_pmos w=60u l=1u ng=15
+
+* cut clamp
+* xmlim and xmcut replicate the reference stack five times over, so the chain
+* carries the lesser of its copy and five times the reference current
+xmlim chain reference cut VSS sg13_hv_nmos w=8u l=1u ng=4
+xmcut cut cut VSS VSS sg13_hv_nmos w=12u l=1u ng=6
+* 1 uA/um at 120 uA, saturated at 0.65 V
+xmco ICUT cut VSS VSS sg13_hv_nmos w=44u l=1u ng=22
+xmrl reference reference reference_foot VSS sg13_hv_nmos w=2u l=1u ng=1
+xmr2 reference_foot reference_foot VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+.ends balun_knee
