@@ -13,8 +13,9 @@ rlp outp cm 50
 rln outn cm 50
 rcm cm 0 25
 
-* tone, faded in over 19 periods once the bias has settled
-.param freq=1.9g pav=-25 rload=100 ton=1.2u ramp=10n from={ton + 40n} to={ton + 60n}
+* tone, faded in over 19 periods once the bias and the supply knee have settled,
+* which takes up to about 3 us after the ramp
+.param freq=1.9g pav=-25 rload=100 ton=5u ramp=10n from={ton + 40n} to={ton + 60n}
 .param amplitude={sqrt(0.4*pow(10, pav/10))}
 venv envelope 0 pwl(0 0 {ton} 0 {ton + ramp} 1)
 bsrc src 0 v=amplitude*v(envelope)*sin(2*pi*freq*(time - ton))

@@ -27,7 +27,7 @@ rcm cm 0 25
 .save @n.xdut.xcore.xmopc.nsg13_hv_nmos[vds] @n.xdut.xcore.xmopc.nsg13_hv_nmos[vdss]
 .save @n.xdut.xcore.xmonc.nsg13_hv_nmos[vds] @n.xdut.xcore.xmonc.nsg13_hv_nmos[vdss]
 .save v(xdut.vboc) v(iref) @n.xdut.xcore.xmtail.nsg13_hv_nmos[ids]
-.tran 1n 3u
+.tran 1n 6u
 
 .control
 run

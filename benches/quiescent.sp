@@ -15,13 +15,13 @@ rln outn cm 50
 rcm cm 0 25
 
 .save v(vdd) i(vdd)
-.tran 1n 3u
+.tran 1n 6u
 
 .control
 run
 let power = -v(vdd)*i(vdd)
 let power_w = 1e99
-meas tran power_w avg power from=2u to=3u
+meas tran power_w avg power from=5u to=6u
 let power_mw = 1000*power_w
 if abs(power_mw) < 1e30
   echo "power_mw = $&power_mw"

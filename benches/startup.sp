@@ -5,7 +5,7 @@ balun driver start-up of the hbt references
 xdut rfin outp outn iref vdd 0 balun_driver
 
 * supply and reference ramp together
-.param tup=1u tstop=4u
+.param tup=1u tstop=8u
 vdd vdd 0 pwl(0 0 {tup} {vdd})
 iref vdd iref pwl(0 0 {tup} 100u)
 

@@ -1,24 +1,23 @@
 .subckt balun_knee VDD VSS ICUT ILIFT ILIFTR
 
 * supply divider
-* the knee is tap's balance voltage times (1 + r1/r2), with r1 = r1a + r1b,
-* and the sink takes (VDD - knee)/r1, 7.7 uA/V
+* knee = tap's balance voltage x (1 + (r1a + r1b)/r2); above it the sink
+* takes (VDD - knee)/(r1a + r1b), 7.7 uA/V
 xr1a VDD filter VSS rppd w=1u l=300u
 xr1b filter tap VSS rppd w=1u l=200u
-* knee trim, 1 um of length moves it by 8 mV
+* knee trim, 1 um longer lowers it by 8 mV
 xr2 tap VSS VSS rppd w=1u l=261.7u
-* 4.7 pF on r1a parallel r1b, 146 ns
+* 4.7 pF against r1a parallel r1b, 146 ns
 xcf1 filter VSS cap_cmim w=28u l=28u
 xcf2 filter VSS cap_cmim w=28u l=28u
 xcf3 filter VSS cap_cmim w=28u l=28u
 xcf4 filter VSS cap_cmim w=28u l=28u
 
 * bandgap comparator
-* a brokaw pair with its bases on tap balances when tap reaches the bandgap
-* voltage, so it is both the reference and the error amplifier, and it has
-* no state without current while the divider is powered
-* the models give each hbt its own area error of about 8 %, so each side
-* averages 40 devices; the unit side runs at 8 times the current of the wide side
+* a brokaw pair with its bases on tap is balanced only when tap sits at the
+* bandgap voltage, so it is the reference and the error amplifier at once, and
+* it cannot rest without current while the divider is powered
+* each hbt model carries its own area error of about 8 %, hence 40 devices a side
 xunit1 unit tap emitter VSS npn13G2 Nx=1
 xunit2 unit tap emitter VSS npn13G2 Nx=1
 xunit3 unit tap emitter VSS npn13G2 Nx=1
@@ -99,72 +98,78 @@ xwide37 wide tap ptat VSS npn13G2 Nx=10
 xwide38 wide tap ptat VSS npn13G2 Nx=10
 xwide39 wide tap ptat VSS npn13G2 Nx=10
 xwide40 wide tap ptat VSS npn13G2 Nx=10
-* 1 uA in the wide side at 27 C
+* 1 uA in the wide side at 27 C, 8 uA in the unit side
 xrptat ptat emitter VSS rppd w=1u l=440u
-* flat temperature coefficient, tap balances at 1.046 V
+* flat over temperature, tap balances at 1.046 V
 xremitter emitter VSS VSS rppd w=1u l=178u
 
 * collector cascodes
-* the cascode gates follow tap, not the divider: a supply step on a divider tap
-* charged the wide collectors through the mirror and stalled the loop for 2 us
+* gates follow tap rather than a divider tap: a supply step on the gates
+* charges the wide collectors through the mirror and holds the loop for 2 us
 xmcw wide cascode mirror VSS sg13_hv_nmos w=4u l=1u ng=1
-xmcu unit cascode out VSS sg13_hv_nmos w=8u l=1u ng=2
 xmpf VSS tap cascode cascode sg13_hv_pmos w=8u l=1u ng=2
+* the unit side's follower runs from the mirror, so at power-up the unit
+* devices cannot pull out down before xmpo sources
+xmcu unit cascode_unit out VSS sg13_hv_nmos w=8u l=1u ng=2
+xmpfu VSS tap cascode_unit cascode_unit sg13_hv_pmos w=8u l=1u ng=2
 
 * mirror load, 1 to 8
-* long for matching: 1 % of ratio error moves tap by 4.7 mV
+* long for matching, 1 % of ratio error moves tap by 4.7 mV
 xmpm mirror mirror VDD VDD sg13_hv_pmos w=2u l=14u ng=1
 xmpo out mirror VDD VDD sg13_hv_pmos w=16u l=14u ng=8
+xmpu cascode_unit mirror VDD VDD sg13_hv_pmos w=2u l=14u ng=1
 * dominant pole, to VDD so that supply ripple does not reach the sink
 xcout out VDD cap_cmim w=16u l=16u
-* below the knee out would rise to VDD; held about 0.5 V short of the sink
-* threshold to shorten the slew when the supply crosses the knee
+* below the knee out would rise to VDD; held instead near the sink threshold to
+* shorten the slew through the knee, and drained into filter rather than ground
+* so that its oxide never sees the supply while mirror is still unbiased
 xmcl filter mirror out VDD sg13_hv_pmos w=2u l=1u ng=1
 
 * bias branch
-* hbts on tap with their own emitter resistor, so this branch does not load
-* the comparator; it starts with the divider
+* own emitter resistor, so that these hbts do not move the balance of the pair
 xbias1 bias_collector tap bias_emitter VSS npn13G2 Nx=1
 xbias2 bias_collector tap bias_emitter VSS npn13G2 Nx=1
 xbias3 bias_collector tap bias_emitter VSS npn13G2 Nx=1
 xbias4 bias_collector tap bias_emitter VSS npn13G2 Nx=1
-* clamp: 2 uA at 27 C, ICUT clamps near 120 uA and follows this current
+* clamp: 2 uA at 27 C, ICUT clamps at about 18 times this and rises with it over temperature
 xrbias bias_emitter VSS VSS rppd w=0.5u l=393u
 xmcb bias_collector filter bias VSS sg13_hv_nmos w=2u l=1u ng=1
 xmpb bias bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
 xmpr reference bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
 xmpc cascode bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
-* the sink draws at most twice this 8 uA, so it cannot hold tap below hbt
-* turn-on while the comparator is still starting
+* the sink draws at most twice this 8 uA, so it cannot pull tap below the hbts'
+* turn-on and hold the comparator off while the supply comes up
 xmplim limit bias VDD VDD sg13_hv_pmos w=8u l=12u ng=4
 
 * sink
-* the level diode raises the sink threshold above the clamp on out at ff, 85 C
+* the level diode keeps xmp off under the clamp on out at ff, 85 C
 xmpl level level limit limit sg13_hv_pmos w=4u l=2u ng=1
 xmp sense out level level sg13_hv_pmos w=4u l=2u ng=1
 xmn0 sense sense VSS VSS sg13_hv_nmos w=4u l=2u ng=2
 * twice the sense diode
 xms tap sense VSS VSS sg13_hv_nmos w=8u l=2u ng=4
 
-* sink copies
-* cascoded so that each copy works at the drain voltage of the sense diode
-xmn1 lift_copy sense VSS VSS sg13_hv_nmos w=4u l=2u ng=2
-xmn1c lift reference lift_copy VSS sg13_hv_nmos w=4u l=1u ng=2
+* copies
+* cascoded so that each copy works near the drain voltage of the sense diode
+xmn1 lift_copy sense VSS VSS sg13_hv_nmos w=16u l=2u ng=8
+xmn1c lift reference lift_copy VSS sg13_hv_nmos w=8u l=1u ng=4
 * 17 times the sense diode, 65 uA/V
 xmnr iliftr_copy sense VSS VSS sg13_hv_nmos w=68u l=2u ng=34
 xmnrc ILIFTR reference iliftr_copy VSS sg13_hv_nmos w=34u l=1u ng=17
-xmpd lift lift VDD VDD sg13_hv_pmos w=8u l=1u ng=2
+xmpd lift lift VDD VDD sg13_hv_pmos w=32u l=1u ng=8
 * 17 times the sense diode, 65 uA/V
 xmplo ILIFT lift VDD VDD sg13_hv_pmos w=136u l=1u ng=34
-* slope: 7.5 times the sense diode, then 10 times in the output, 290 uA/V
+* slope: 7.5 times the sense diode here and 3.7 times in xmco, about 105 uA/V,
+* a fifth of the tail replica's 128 uA at 3.3 V
 xmp3 chain lift VDD VDD sg13_hv_pmos w=60u l=1u ng=15
 
 * cut clamp
-* xmlim and xmcut replicate the reference stack five times over, so the chain
-* carries the lesser of its copy and five times the reference current
+* xmlim over xmcut copies the reference stack, so the chain carries the lesser
+* of xmp3's current and about five times the reference, which caps the cut
+* near 28% of the tail from about 3.45 V up
 xmlim chain reference cut VSS sg13_hv_nmos w=8u l=1u ng=4
 xmcut cut cut VSS VSS sg13_hv_nmos w=12u l=1u ng=6
-* 1 uA/um at 120 uA, saturated at 0.65 V
+* saturated with its drain at 0.65 V
 xmco ICUT cut VSS VSS sg13_hv_nmos w=44u l=1u ng=22
 xmrl reference reference reference_foot VSS sg13_hv_nmos w=2u l=1u ng=1
 xmr2 reference_foot reference_foot VSS VSS sg13_hv_nmos w=2u l=1u ng=1

@@ -266,3 +266,68 @@ RF model cards
 ~~~~~~~~~~~~~~
 
 With rfmode=1 on the signal-path devices of the extracted core (MSRC, MCG, MCGC, MCS, MCSC, MOP, MON, MOPC and MONC, on a copy of the merged netlist of commit 9313913) the lowest gain reads 14.26 dB at tt and 12.28 dB at ss_hot, against 14.21 and 12.23 dB, and the highest S11 -9.65 and -9.23 dB against -9.62 and -9.19 dB (sparam testbench). Mu1 and Mu2 do not move. The compression point reads 11.10 dBm at tt and 9.47 dBm at ss_hot, against 11.18 and 9.54 dBm (compression testbench with 80 ns steps on both). The RF cards move every figure by under 0.1 dB, and the rows are judged with the plain cards, which the kit's LVS and extraction use.
+
+Revision 4
+----------
+
+Compression at ss_hot from the tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settled compression point at ss_hot (9.57 dBm) was shared by the balun (-0.6 dB) and the output stage (-0.66 dB). The runs below were made on copies of commit 7ca4442, each with only the named change, with the compression and sparam testbenches at ss_hot on the merged extracted core (`signoff sim`); the headroom is from the headroom testbench on the schematic of the same copy. The tail current is what the headroom testbench reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tail at ss_hot (mA)
+     - op1db (dBm)
+     - balun / output stage share (dB)
+     - lowest gain (dB)
+     - smallest headroom at ss_hot and ff_hot_3v0 (V)
+   * - committed
+     - 36.2
+     - 9.57
+     - -0.59 / -0.66
+     - 12.30
+     - 0.108 (MOP), 0.107 (MTAIL)
+   * - tail replica feed +10%
+     - 
+     - 9.85
+     - -0.62 / -0.64
+     - 12.42
+     - 
+   * - tail replica feed +20%
+     - 41.2
+     - 10.08
+     - -0.65 / -0.62
+     - 12.53
+     - 0.085 (MOP), 0.027 (MTAIL)
+   * - tail replica feed +30%
+     - 44.1
+     - 10.26
+     - -0.67 / -0.61
+     - 12.61
+     - 0.075 (MOP), -0.011 (MTAIL)
+   * - tail replica feed +40%
+     - 
+     - 10.39
+     - -0.68 / -0.60
+     - 12.67
+     - 
+   * - MTAIL 2800 um, MOPC and MONC 800 um, tail level 240 um, tail and pair replica +19%
+     - 42.5
+     - 10.52
+     - -0.62 / -0.63
+     - 13.10
+     - 0.111 (MOP), 0.137 (MTAIL)
+
+The tail is the lever that moves the output stage's share: at equal output power each added tenth of tail current takes about a tenth off that share, while more current in the balun's input (fourth review, first probe) leaves it unchanged. The balun's share at the compression point stays near 0.6 dB because the input power at compression rises with the point.
+
+A tail raised at 3.0 V overstresses the stack when cold. With the feed 30% and 40% higher, ss_cold (3.0 V, -20 C), where the gain and the swing are highest at the low supply, read 3.62 and 3.70 V gate to drain and 4.85 and 4.95 V drain to source on MOPC 3 dB past compression (11.81 and 11.94 dBm), against 3.21 and 4.38 V committed. The supply knee cannot help there, because ss_cold is at 3.0 V. The extra tail is therefore made to follow temperature: balun_hot adds a ptat-less-vbe current to the tail replica and to the pair replica above about 40 C, zero at 27 C and below, and the supply knee takes current away above 3.05 V. ss_cold keeps the committed tail.
+
+More tail current squeezes MOP and MTAIL at 3.0 V. With the tail 20 to 30% higher, MOP's saturation voltage and MOPC's gate voltage both rise, and with the tail mirror unchanged MTAIL fell to 0.03 V above saturation at ff_hot_3v0. Raising VBOC does not help at 3.0 V: a 1.1 kohm level resistor in the VBOC replica, which should lift it by about 0.11 V, lifted it by 39 mV at ss_hot, because the replica's PMOS feed leaves saturation with VBOC near 2.87 V under a 3.0 V supply. MOPC and MONC at 800 um lower their gate voltage and give MOP about 0.07 V back, MTAIL at 2800 um lowers its saturation voltage, and a wider tail level device (190 um at 77 uA) puts the tail node where both keep 0.1 V. MOPC's extra drain capacitance moves the transformer's tuning down and raises the lowest gain at ss_hot from 12.30 to 13.01 dB.
+
+Hot share against the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first hot cell took the difference of two mirrored currents near 30 uA each. Its output at ss_hot moved from 1.4 to 5.8 uA between 3.0 and 3.6 V, because the collector of the vbe device sat a long-channel PMOS gate voltage under VDD and only 0.3 V over its base at 3.0 V, so it left the forward region. The cell now subtracts the core's current at the collector node itself, with a short PMOS diode there, and scales the difference up in the outputs; the output at ss_hot is 27.2 uA at 3.0 V and 29.0 uA at 3.6 V (sweep deck on balun_hot alone).
