@@ -30,11 +30,11 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_passives_bcs ff_cold_passives_wcs
 crossings: extracted
 	status=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in sparam balance; do \
+	  for bench in sparam balance supply; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
 	done; \
-	for corner in ff_hot_3v0 ss_hot_passives_bcs; do \
+	for corner in ff_hot_3v0 ss_hot_passives_bcs ss_cold_3v6; do \
 	  for bench in compression function; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \

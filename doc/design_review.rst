@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times: before any circuit existed, by hand calculation from the process specification and the kit's model cards, after the first cut, from its netlists, operating points and waveforms, and after the drawn core and the model, from the landed design, its testbenches and longer compression runs. Each finding below gives the case that failed, its severity, what was changed, and the testbench or run that now covers it. Results quoted here come from the runs named in the README (extracted core unless the row says schematic). Sizing steps and the attempts on open rows are in doc/failures.rst.
+The plan was reviewed four times: before any circuit existed, by hand calculation from the process specification and the kit's model cards, after the first cut, from its netlists, operating points and waveforms, after the drawn core and the model, from the landed design, its testbenches and longer compression runs, and after the settled compression testbench, from the landed netlists, attempts and corner cards. Each finding below gives the case that failed, its severity, what was changed, and the testbench or run that now covers it. Results quoted here come from the runs named in the README (extracted core unless the row says schematic). Sizing steps and the attempts on open rows are in doc/failures.rst.
 
 Before the first cut
 --------------------
@@ -200,3 +200,70 @@ Findings C1 to C7 come from the landed design of revision 2, D1 and D2 from the 
      - doc/attempts/op1db_*.md
 
 The review's lesser points: the RF model cards move every figure by under 0.1 dB (doc/failures.rst); the model testbench fits and compares on the same settled steps and reads the transistors' compression point within 0.01 dB of the compression testbench at every corner; the crossings were rerun on the revision 3 layout; the compression testbench takes about 4 minutes of CPU a corner on the merged netlist against 20 minutes for the finger-by-finger one (README).
+
+After the settled compression testbench
+---------------------------------------
+
+Findings E1 to E3 come from the landed design of revision 3, E4 to E8 from the review of plan revision 4. Figures are from `signoff sim` on commit 93f1b7f with the extracted core (merged netlist of `make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model, unless the row names a probe; the probes are described in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The op1db row missed at ss_hot (9.57 dBm), shared by the balun and the output stage.
+     - high
+     - More tail current at 85 C: balun_hot adds a ptat-less-vbe share to the tail and pair replicas above about 40 C (tail 42.1 mA at ss_hot against 35.5 mA at 27 C, supply testbench), MTAIL at 2800 um and MOPC and MONC at 800 um keep MOP and MTAIL 0.1 V above saturation. op1db at ss_hot is 10.44 dBm (balun share -0.61 dB, output stage -0.63 dB) and the lowest gain 13.01 dB. The adaptive tail and the larger overdrive were not needed. The 10.5 dBm design target is missed by 0.06 dB.
+     - compression testbench at every corner, shares printed
+   * - E2
+     - The stack rows missed at tt and ff_cold; no circuit made the hand-set levels from the supply.
+     - high
+     - balun_knee cuts the tail replica above 3.05 V (20% at 3.3 V, capped near 28% from about 3.45 V) and lifts VBOC by about 1.35 V/V over its floor. Largest gate-to-drain voltage 3.12 V at tt and 3.26 V at ff_cold, largest drain-to-source 4.40 V (ss_cold).
+     - stack rows at every corner; supply testbench
+   * - E3
+     - A bias that follows the supply turns supply changes into gain and compression changes.
+     - medium
+     - The datasheet gives the tail, VBOC and the supply current against VDD from the supply testbench. The gain and compression at 3.0, 3.3 and 3.6 V at tt and the supply step during a tone are not run yet.
+     - supply testbench; listed in the datasheet as not run
+   * - E4
+     - A knee made from IREF through poly moves about +/-0.3 V with the sheet resistance.
+     - high
+     - The knee is the balance voltage of a Brokaw pair of the kit's HBTs whose bases sit on a poly divider of VDD, so it is set by a bandgap voltage and a resistor ratio. It reads 3.038 to 3.054 V at the four corners.
+     - knee row at every corner; supply testbench at the crossings
+   * - E5
+     - At 3.6 V the tail alone has a window of about 29 to 35% cut between the gate rating and the op1db row.
+     - high
+     - Most of the relief comes from VBOC (0.77 V of lift at ff_cold), the cut is capped near 28%, and op1db at ff_cold is 11.20 dBm with 3.26 V gate to drain.
+     - compression at ff_cold; ss_cold_3v6 in `make crossings`
+   * - E6
+     - VBOC = max(floor, alpha VDD) fits no single alpha.
+     - medium
+     - VBOC is its floor plus the knee's lift current through 21.5 kohm (poly against the knee's poly, so the slope is a resistor ratio). The lift at 3.0 V is under 1 mV at every corner.
+     - vboc_lift_3v0 row
+   * - E7
+     - Fixed PMOS sources beside the balun loads would break the gain steps.
+     - high
+     - No PMOS sources are used; the balun is unchanged.
+     - none needed
+   * - E8
+     - More current in MCG at the same gm + gmb leaves MCG and MCGC under 0.1 V of headroom.
+     - high
+     - The balun's current is unchanged, so the case does not arise; its share at ss_hot stays at -0.61 dB.
+     - headroom testbench (`make headroom`)
+   * - F1
+     - As built: a tail raised at 3.0 V, the fix that E1 proposed, takes ss_cold (3.0 V, -20 C) to 3.62 V gate to drain and 4.85 V drain to source with 22% more tail (probe on commit 7ca4442), and the knee cannot act at 3.0 V.
+     - high
+     - The extra tail follows temperature instead (balun_hot, zero at 27 C and below). ss_cold reads 3.27 V and 4.40 V.
+     - stack rows at ss_cold
+   * - F2
+     - As built: the knee's comparator tripped during power-up at 3.0 V and held the cut on for about 2 us, because its mirror gate charged from 1 uA after the cascodes came up.
+     - medium
+     - The unit side's cascode follower is fed from the mirror, so the unit side cannot pull the output down before the mirror conducts. The tail settles 0.01 to 1.55 us after a 1 us supply ramp.
+     - startup testbench, tail_startup row
+
+The review's lesser points: the bias block gained a bandgap comparator and a ptat core, both shown to start at every corner; the core was redrawn and the merged extraction rerun; the worst amplitude balance rose from 0.81 to 0.93 dB (ff_cold, sample 18), about half of it from the cut and lift at 3.6 V (0.89 dB with the cut removed and 0.87 dB with the lift removed, probe copies of commit 93f1b7f); the datasheet's rated input power and the agreement of the merged and finger-by-finger netlists are not rerun yet.

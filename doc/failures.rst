@@ -331,3 +331,19 @@ Hot share against the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first hot cell took the difference of two mirrored currents near 30 uA each. Its output at ss_hot moved from 1.4 to 5.8 uA between 3.0 and 3.6 V, because the collector of the vbe device sat a long-channel PMOS gate voltage under VDD and only 0.3 V over its base at 3.0 V, so it left the forward region. The cell now subtracts the core's current at the collector node itself, with a short PMOS diode there, and scales the difference up in the outputs; the output at ss_hot is 27.2 uA at 3.0 V and 29.0 uA at 3.6 V (sweep deck on balun_hot alone).
+
+Supply knee
+~~~~~~~~~~~
+
+The knee block was designed alone (balun_knee with its outputs held at fixed voltages, `signoff sim` at the corners and crossings) before it was joined to the bias.
+
+- The kit's HBT mismatch model gives each instance about 8% of area error whatever its emitter count, so one pair spread the knee by about +/-60 mV. Each side of the comparator is now 40 instances (ten-emitter devices against single-emitter ones at a 1:8 current ratio), and 20 mismatch samples at tt put the knee at 3.029 to 3.061 V (sigma 9 mV).
+- Bias HBTs that shared the comparator's emitter node added their mismatch to the balance point. They now have their own emitter resistor.
+- 1% of error in the 1:8 mirror moves the balance voltage by 4.7 mV, because the emitter resistor's current scales with the ratio. The mirror uses 14 um long PMOS.
+- At power-up the sink could hold tap below the HBTs' turn-on before the comparator ran. The sink's current is capped from the HBT bias branch, which starts with the divider.
+- With the collector cascodes' gates on a divider tap, a supply step reached the mirror through the wide side's collector capacitance and stretched the settling to about 2 us. The gates are driven from tap through PMOS followers.
+- The unit side conducted before the mirror sourced, so tap overshot by about 15% at power-up, and in the whole driver the comparator tripped at 3.0 V and held the cut on for about 2 us (startup testbench at ss_hot, commit cfb73be). The unit side's cascode follower is now fed from the mirror, and the tail settles 0.01 to 1.55 us after a 1 us supply ramp (startup testbench, commit 93f1b7f). A 4.7 pF tap capacitor, tried first, stopped the overshoot but not the trip and slowed the loop, and was not kept.
+- At ff, 85 C the output clamp let the sink leak 1.6 uA at 3.0 V. A level diode and a smaller sink PMOS bring it to 0.23 uA.
+- The output clamp's gate saw the whole supply during a ramp while its drain sat at ground. It drains into the filter node instead.
+
+As first joined, the cut was scaled for a tail replica of 228 uA and took 90% of the 128 uA replica at 3.6 V (tail 3.9 mA). The cut's output device was narrowed to 44 um and its clamp device to 8 um, which gives 20% at 3.3 V and a cap near 28%.

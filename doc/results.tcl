@@ -1,5 +1,5 @@
 set corners {tt ss_hot ss_cold ff_cold}
-set benches {compression model burst function balance sparam transformer quiescent}
+set benches {compression model burst function balance sparam transformer quiescent supply startup}
 set views {extracted schematic}
 
 # rows in the order of the datasheet: name, bench, figure, worst, unit
@@ -22,6 +22,10 @@ set rows {
     stack_vgd compression stack_vgd_max_v max V
     stack_vgs compression stack_vgs_max_v max V
     stack_vds compression stack_vds_max_v max V
+    tail_knee_3v0 supply tail_change_3v0_pct max %
+    vboc_lift_3v0 supply vboc_lift_3v0_mv max mV
+    ptat_startup startup ptat_ua_settle_ns max ns
+    tail_startup startup tail_ma_settle_ns max ns
 }
 
 # model figures beside the transistor rows, from the model testbench
