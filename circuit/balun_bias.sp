@@ -35,9 +35,9 @@ xmcsr VBCS VBCS VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
 xmp5 VBREF pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
 * 1.35 um at the remaining 77 uA, mop's 57 uA/um
 xmo VBREF VBREF ro VSS sg13_hv_nmos w=1.35u l=0.45u ng=1
-* 190 um sets the tail node about 0.1 V lower than mop alone needs, which the
+* 220 um sets the tail node about 0.1 V lower than mop alone needs, which the
 * 2800 um tail can spare and which mop needs when the hot share raises its current
-xmlo ro ro VSS VSS sg13_hv_nmos w=190u l=0.45u ng=19
+xmlo ro ro VSS VSS sg13_hv_nmos w=220u l=0.45u ng=22
 
 * vbout follower
 * the coupling capacitors hand vbout a common-mode step at every change of

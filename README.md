@@ -4,6 +4,8 @@ A wideband active-balun PA driver, a hard RF macro for the NB-IoT radio of a wea
 
 The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes. VBOUT, which takes the common-mode step of the coupling capacitors at every change of drive, is driven by a PMOS follower of its replica so that the bias settles within about 80 ns (probe deck at ss_hot on the extracted core, doc/failures.rst).
 
+Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balun_knee) takes up to 28% of the tail and lifts VBOC over its floor by about 1.35 V per volt, so that the output stack stays within its ratings at 3.3 and 3.6 V. Its knee is the balance point of a Brokaw pair of the kit's HBTs whose bases sit on a poly divider of VDD, so it is set by a bandgap voltage and a resistor ratio and not by the sheet resistance. Above about 40 C the hot share (balun_hot), a ptat voltage less a vbe over poly, adds up to a fifth to the tail and to the pair's replica, because the compression point binds at 85 C and 3.0 V while the stack's stress binds cold.
+
 ```
              +------------------------------ balun_core (drawn) ---------------------------------+
  RFIN --+-Cin-+-- MCG (VBCG) -- MCGC (VBCAS) -- RLP -- BALP --Cc-- GP -- MOP -- MOPC (VBOC) -- DP --+-- balun_xfmr -- OUTP
@@ -11,7 +13,9 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
        RSH    +-Cs-- MCS (VBCS) -- MCSC (VBCSC) -- RLN -- BALN --Cc-- GN -- MON -- MONC (VBOC) -- DN --+   centre tap to VDD
         |           tail MTAIL (VBTAIL), RC from DP to GP and DN to GN, damping from GP and GN to VBOUT       |
        VSS    +-------------------------------------------------------------------------------------+
- IREF -- balun_bias (current mirror, replicas, VBOUT follower, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
+ IREF -- balun_bias (current mirror, replicas, VBOUT follower) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
+ VDD  -- balun_knee (HBT comparator on a VDD divider) -- cut from VBTAIL, lift of VBOC over its floor VBOCF
+ IREF -- balun_hot (ptat less vbe) -- share into VBTAIL and the pair replica VBREF above about 40 C
 ```
 
 ## Pins
@@ -30,7 +34,9 @@ The input stage is a cascoded common-gate/common-source balun. The common-gate d
 |---|---|---|
 | balun_driver | circuit/balun_driver.sp | top level (RFIN OUTP OUTN IREF VDD VSS), included by every testbench |
 | balun_core | circuit/balun_core.sp, layout/balun_core.tcl | balun, output pair, drain MIMs CD, stability and damping networks, bias decoupling; drawn |
-| balun_bias | circuit/balun_bias.sp | current mirror, replica stacks and the VBOUT follower from IREF; stays schematic |
+| balun_bias | circuit/balun_bias.sp | current mirror, replica stacks, the VBOC floor and its lift resistor, and the VBOUT follower from IREF; schematic |
+| balun_knee | circuit/balun_knee.sp | supply knee: HBT comparator on a filtered divider of VDD, sink of the tail replica's current and lift current for VBOC; schematic |
+| balun_hot | circuit/balun_hot.sp | ptat core and ptat-less-vbe difference, clipped at zero, into the tail and pair replicas; schematic |
 | balun_xfmr | circuit/balun_xfmr.sp | 24 nH centre-tapped primary, 16 nH secondary, coupling 0.75, winding Q 10 at 1.9 GHz; a model |
 | balun_driver_model | model/balun_driver.va | Verilog-A model of the whole driver: input resistance, gain with band edges, Rapp AM-AM curve; compiled by OpenVAF (`make model`) |
 
