@@ -10,9 +10,9 @@ idrive dn dp dc 0 ac 1
 vsp dp xp 0
 vsn dn xn 0
 
-* 0.49 pF a drain: the core's cd, the drain of mopc and the extracted wiring
-cdp dp 0 0.49p
-cdn dn 0 0.49p
+* 0.61 pF a drain: the core's cd, the drain of mopc and the extracted wiring
+cdp dp 0 0.61p
+cdn dn 0 0.61p
 
 * tail current through the primary halves
 itp dp 0 17m

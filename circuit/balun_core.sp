@@ -73,8 +73,8 @@ xmonc DN VBOC sn VSS sg13_hv_nmos w=800u l=0.6u ng=80
 xmtail tail VBTAIL VSS VSS sg13_hv_nmos w=2800u l=0.6u ng=280
 
 * drain tuning
-* 0.22 pF mim, 0.18 pF of mopc's drain (junction and overlap, tt) and 0.09 pF of
-* wiring (extracted) make about 0.49 pF a drain, tuning the 24 nH primary near 2 GHz
+* 0.22 pF mim, 0.27 pF of mopc's drain (junction 0.09, overlap 0.18, tt) and 0.12 pF
+* of wiring (extracted) make about 0.61 pF a drain, tuning the 24 nH primary near 1.9 GHz
 xcdp DP VSS cap_cmim w=12u l=12u
 xcdn DN VSS cap_cmim w=12u l=12u
 

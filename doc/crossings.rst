@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The four corners of the specification leave out some combinations that its ranges allow: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors at the hot-slow and cold-fast ends. The driver was run once at these crossings with `signoff sim` on benches/crossings.toml (the runs that `make crossings` makes, each started alone in its own folder), with no mismatch, on the extracted core of commit 756379f. The configuration repeats the specification's limits for these rows. The headroom of the signal-path devices was run by `make headroom` on the schematic of the same commit, at the crossings and at the four corners. Neither is part of CI.
+The four corners of the specification leave out some combinations that its ranges allow: slow and cold at the high supply, fast and hot at the low supply, and the passives against the transistors at the hot-slow and cold-fast ends. The driver was run once at these crossings with `signoff sim` on benches/crossings.toml (the runs that `make crossings` makes, here started in two parallel invocations with their own output folders), with no mismatch, on the extracted core of commit d388e46. The configuration repeats the specification's limits and the project's stack and knee rows. The tail level device was widened from 190 to 220 um after these runs (commit 69c6b08), which lowers the tail node by about 15 mV and moves no row by a visible amount in the headroom runs below; the crossings were not rerun on it. The headroom of the signal-path devices was run by `make headroom` on the schematic of commit 69c6b08, at the crossings and at the four corners. Neither is part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -13,55 +13,67 @@ The four corners of the specification leave out some combinations that its range
      - Mu1, Mu2
      - amplitude error (dB)
      - phase error (deg)
+     - knee (V)
      - op1db (dBm)
+     - stack Vgd, Vds (V)
      - tone gain (dB)
    * - ss_cold_3v6
      - ss, 3.6 V, -20 C, wcs
-     - 15.76
+     - 16.18
      - -9.78
      - 1.052, 1.106
-     - 0.10
-     - 1.1
-     - not run
-     - not run
+     - 0.12
+     - 1.2
+     - 3.054
+     - 11.46
+     - 2.94, 4.08
+     - 18.05
    * - ff_hot_3v0
      - ff, 3.0 V, 85 C, bcs
-     - 12.09
-     - -9.29
+     - 12.84
+     - -9.30
      - 1.052, 1.124
-     - 0.52
-     - 1.9
-     - 10.03
-     - 14.15
+     - 0.51
+     - 1.7
+     - 3.034
+     - 11.32
+     - 3.59, 4.66 (missed)
+     - 15.15
    * - ss_hot_passives_bcs
      - ss, 3.0 V, 85 C, bcs
-     - 10.81 (missed)
-     - -9.33
+     - 11.49 (missed)
+     - -9.34
      - 1.052, 1.125
      - 0.53
-     - 1.3
-     - 9.62 (missed)
-     - 12.96
+     - 1.1
+     - 3.013
+     - 10.80
+     - 3.15, 4.38
+     - 13.90
    * - ff_cold_passives_wcs
      - ff, 3.6 V, -20 C, wcs
-     - 16.69
+     - 17.24
      - -9.54
      - 1.052, 1.106
-     - 0.43
-     - 1.2
+     - 0.46
+     - 1.3
+     - 3.064
      - not run
      - not run
+     - not run
 
-The compression runs use the settled testbench (100 ns steps). At ss_hot_passives_bcs the compression point misses like that of ss_hot (9.57 dBm), and for the same reason.
+The compression runs use the settled testbench (100 ns steps), with the stack stress 3 dB past the compression point. At 3.0 V the supply testbench reads the tail at 43.1 mA at both hot crossings, against 35.5 to 35.7 mA at the cold ones, and at 3.6 V 28.2 to 31.8 mA. Every knee lies within 3.05 +/- 0.04 V, the lowest at ss_hot_passives_bcs (3.013 V), where the best-case HBTs' saturation current and the best-case poly both lower it.
 
-The nominal amplitude error stays under 0.5 dB at every crossing. It is nearly flat across the band, and it moves with temperature and the passives: BALP leads by 0.53 dB hot with best-case passives and trails by 0.43 dB cold with worst-case passives.
+The nominal amplitude error stays under 0.6 dB at every crossing. It is nearly flat across the band, and it moves with temperature and the passives: BALP leads by 0.53 dB hot with best-case passives and trails by 0.46 dB cold with worst-case passives.
 
-The lowest gain misses at ss, 85 C, 3.0 V with best-case passives (10.81 dB at 0.7 GHz). There the best-case poly resistance of the balun loads, 18% under the worst case used at ss_hot, meets the lowest gm of the fixed bias currents, and the low band edge, where the balun's gain is set by its load resistor, falls 1.5 dB under ss_hot with worst-case passives. The bias is a plain mirror of the 100 uA reference, so no bias current follows the resistors. The case stays on the pending list.
+The lowest gain misses at ss, 85 C, 3.0 V with best-case passives (11.49 dB at 0.7 GHz, against 10.81 dB before the hot share). There the best-case poly resistance of the balun loads, 18% under the worst case used at ss_hot, meets the lowest gm of the balun, whose bias is a plain mirror of the 100 uA reference and does not follow the resistors. The hot share raises the tail, and the gain with it, but not the balun. The case stays on the pending list.
+
+The stack rows miss at ff, 85 C, 3.0 V with best-case passives: 3 dB past compression (11.32 dBm) MOPC sees 3.59 V gate to drain and 4.66 V drain to source. The hot share adds to the tail there as it does at ss_hot (slightly more, since it follows the best-case poly), while the fast devices give more gain and swing. The supply knee does not act at 3.0 V, and VBOC cannot rise at 3.0 V because its replica's feed leaves saturation. At the compression point itself the stack is within its ratings. The case stays on the pending list; a hot share that falls with the devices' strength would remove it.
 
 Headroom
 --------
 
-Vds minus the saturation voltage of each signal-path device in the quiescent state, from the headroom testbench (schematic). The design target is at least 0.1 V.
+Vds minus the saturation voltage of each signal-path device in the quiescent state, from the headroom testbench (schematic, `make headroom` on commit 69c6b08), at the end of a 6 us transient after the supply ramp so that the knee has settled. The design target is at least 0.1 V. The tail column shows MTAIL; the quiescent tail current reads 28.8 mA at tt, 42.0 mA at ss_hot, 35.5 mA at ss_cold and 26.8 mA at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -74,60 +86,60 @@ Vds minus the saturation voltage of each signal-path device in the quiescent sta
      - MCG (V)
      - MCGC (V)
    * - tt
-     - 0.166
-     - MOP
-     - 0.166
-     - 0.224
+     - 0.233
+     - MSRC
+     - 0.575
+     - 0.360
      - 0.252
      - 0.709
    * - ss_hot
-     - 0.108
+     - 0.121
      - MOP
-     - 0.108
-     - 0.209
+     - 0.121
+     - 0.243
      - 0.247
      - 0.163
    * - ss_cold
-     - 0.148
+     - 0.243
      - MOP
-     - 0.148
-     - 0.316
+     - 0.243
+     - 0.355
      - 0.259
      - 0.355
    * - ff_cold
-     - 0.139
-     - MOP
-     - 0.139
-     - 0.204
+     - 0.213
+     - MSRC
+     - 0.902
+     - 0.369
      - 0.222
      - 1.246
    * - ss_cold_3v6
-     - 0.167
-     - MOP
-     - 0.167
-     - 0.320
+     - 0.268
+     - MCG
+     - 0.869
+     - 0.475
      - 0.268
      - 0.894
    * - ff_hot_3v0
-     - 0.107
+     - 0.136
      - MTAIL
-     - 0.179
-     - 0.107
+     - 0.176
+     - 0.136
      - 0.229
      - 0.504
    * - ss_hot_passives_bcs
-     - 0.108
+     - 0.107
      - MOP
-     - 0.108
-     - 0.209
+     - 0.107
+     - 0.241
      - 0.367
      - 0.375
    * - ff_cold_passives_wcs
      - 0.109
      - MCG
-     - 0.139
-     - 0.204
+     - 0.870
+     - 0.349
      - 0.109
      - 1.023
 
-MSRC, MCS, MCSC, MOPC and MONC keep at least 0.15 V everywhere (MSRC 0.151 V at ss_hot_passives_bcs). These figures come from `make headroom` on commit 756379f.
+Every signal-path device keeps 0.1 V at the corners and crossings. The tightest are MOP at ss_hot with best-case passives (0.107 V), where the hot share runs a tenth higher than with worst-case passives, MCG at ff_cold with worst-case passives (0.109 V) and MTAIL at ff_hot_3v0 (0.136 V).

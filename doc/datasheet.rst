@@ -3,7 +3,9 @@ Wideband active-balun PA driver
 
 The driver takes a single-ended 50 ohm signal from 0.7 to 2.2 GHz to a balanced 100 ohm output for an external power amplifier. It is a hard macro on IHP SG13G2 with sg13_hv MOS only, supplied from 3.0 to 3.6 V over -20 to 85 C, and it is untrimmed.
 
-A cascoded common-gate/common-source balun splits the input. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. Both paths are cascoded (MCGC, MCSC) and loaded by 275 ohm poly resistors. The balun outputs BALP and BALN are AC-coupled to a cascode differential pair (MOP/MON under MOPC/MONC) on a 36 mA tail, whose drains DP and DN drive the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its pair gate is the stability network, and 2 kohm from each pair gate to the decoupled VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line, every cascode gate comes from a ground-referenced replica stack, and VBOUT is driven by a PMOS follower of its replica so that the common-mode step of the coupling capacitors at a change of drive is gone within about 80 ns (probe deck at ss_hot on the extracted core, doc/failures.rst). The gain steps and power-down of the later revision are not built.
+A cascoded common-gate/common-source balun splits the input. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. Both paths are cascoded (MCGC, MCSC) and loaded by 275 ohm poly resistors. The balun outputs BALP and BALN are AC-coupled to a cascode differential pair (MOP/MON under MOPC/MONC) on a tail MTAIL, whose drains DP and DN drive the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its pair gate is the stability network, and 2 kohm from each pair gate to the decoupled VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line, every cascode gate comes from a ground-referenced replica stack, and VBOUT is driven by a PMOS follower of its replica so that the common-mode step of the coupling capacitors at a change of drive is gone within about 80 ns (probe deck at ss_hot on the extracted core, doc/failures.rst).
+
+The tail follows the supply and the temperature. At 27 C and up to the supply knee of 3.05 V it carries about 35.5 mA. Above the knee, balun_knee takes current from the tail's replica (20% of the tail at 3.3 V, capped near 28% from about 3.45 V) and lifts the output cascodes' gate VBOC over its replica floor by about 1.35 V per volt, so that the drains' swing above the supply stays within the devices' ratings. The knee is the balance point of a Brokaw pair of the kit's HBTs whose bases sit on a filtered poly divider of VDD, so it follows a bandgap voltage and a resistor ratio, not the sheet resistance. Above about 40 C, balun_hot adds a ptat-less-vbe current to the tail's replica and to the pair's replica, which raises the tail to about 42 mA at 85 C and 3.0 V, where the compression point binds. Below 27 C it adds nothing, because cold at 3.0 V the swing, not the compression, binds. The gain steps and power-down of the later revision are not built.
 
 ::
 
@@ -13,7 +15,9 @@ A cascoded common-gate/common-source balun splits the input. The common-gate dev
          RSH    +-Cs- MCS -- MCSC -- RLN -- BALN --Cc-- GN -- MON -- MONC -- DN --+  centre tap to VDD
           |              MTAIL, RC from DP to GP and DN to GN, 2 kohm from GP and GN to VBOUT
          VSS   +---------------------------------------------------------------------------+
-   IREF -- balun_bias (current mirror, replica stacks, VBOUT follower, schematic) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
+   IREF -- balun_bias (current mirror, replica stacks, VBOUT follower) -- VBCG VBCS VBCAS VBCSC VBOC VBOUT VBTAIL VBSRC
+   VDD  -- balun_knee (HBT comparator on a VDD divider) -- cut from VBTAIL, lift of VBOC over its floor
+   IREF -- balun_hot (ptat less vbe) -- share into VBTAIL and the pair replica above about 40 C
 
 Pins
 ----
