@@ -75,6 +75,51 @@ The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) a
 
 Two conditions inside these ranges fall outside the corners. With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 10.81 dB and the compression point 9.62 dBm (doc/crossings.rst), because the best-case balun loads meet the lowest gm of the fixed bias. The gain also follows the reference current: at ss_hot the lowest gain is 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, where MOP runs out of headroom (sparam testbench, extracted core, commit 9313913).
 
+Bias against supply and temperature
+-----------------------------------
+
+The supply testbench ramps VDD from 2.9 to 3.7 V over 40 us after the power-up, with no signal, and reads the tail current from the primary's DC, VBOC and its lift over the replica floor. The knee is where the straight line of the lift between 3.3 and 3.6 V meets zero. Figures come from `make results` on commit 69c6b08 (extracted core, bias, knee and hot share as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail at 3.0 / 3.3 / 3.6 V (mA)
+     - VBOC at 3.0 / 3.3 / 3.6 V (V)
+     - knee (V)
+     - lift slope (V/V)
+     - tail change at 3.0 V (%)
+   * - tt, 27 C
+     - 35.4 / 29.0 / 26.1
+     - 2.656 / 3.009 / 3.417
+     - 3.047
+     - 1.34
+     - 0.003
+   * - ss, 85 C
+     - 42.1 / 37.1 / 32.6
+     - 2.825 / 3.212 / 3.518
+     - 3.037
+     - 1.07
+     - 0.009
+   * - ss, -20 C
+     - 35.5 / 29.8 / 28.2
+     - 2.737 / 3.079 / 3.475
+     - 3.054
+     - 1.31
+     - 0.003
+   * - ff, -20 C
+     - 35.7 / 28.1 / 26.7
+     - 2.406 / 2.772 / 3.190
+     - 3.039
+     - 1.37
+     - 0.003
+
+At ss, 85 C the lift flattens above 3.3 V because VBOC nears the supply and its feed leaves saturation; only the hot corner at the high supply is affected, and it is not a corner of the specification. The knee's own spread over 20 mismatch samples at tt, on the block alone, is 3.029 to 3.061 V (sigma 9 mV). The knee block draws about 46 uA and the hot share about 54 uA at 3.3 V, 27 C.
+
+The knee's divider is filtered with about 150 ns, so the bias follows a sagging battery and passes supply ripple above a few MHz only weakly. The gain and compression point at 3.0, 3.3 and 3.6 V at one process corner, and a supply step during a tone, were not run.
+
+After a 1 us supply ramp the ptat core of the hot share settles within 62 to 187 ns and the tail within 0.01 to 1.55 us (startup testbench, same run); above the knee most of that time is the comparator's output slewing through its dead zone. During the ramp itself, before the knee's internal bias is up, two of its devices see 3.2 to 3.5 V from gate to drain for under 1 us (the block run alone); power-down, which comes with the modes, must hold them.
+
 Electrical characteristics
 --------------------------
 

@@ -94,7 +94,7 @@ The whole CI run, `.ci/run` in a fresh clone of commit 45c8512 with an empty HOM
 
 ## Use
 
-`make check` runs the tests of the measurement code, draws the core (`make layout`), extracts it and merges the fingers of each device (`make extracted`), runs `signoff run` on signoff/balun_core.toml (DRC, LVS, Magic's extraction and its one row) and on signoff/balun_driver.toml (every row on the merged netlist of the extracted core), then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner. `make crossings` runs the sparam and balance testbenches at the crossings of the ranges that the four corners leave out, and the compression and function testbenches at the two hot ones, and `make headroom` prints the headroom of the signal-path devices on the schematic at the four corners and the four crossings; both are outside CI and recorded in doc/crossings.rst. `make layout-png` redraws doc/balun_core_layout.png. `make xfmr-tolerance`, outside CI, runs the sparam and compression testbenches at ss_hot over the transformer's tolerance set and writes doc/xfmr_tolerance.rst.
+`make check` runs the tests of the measurement code, draws the core (`make layout`), extracts it and merges the fingers of each device (`make extracted`), runs `signoff run` on signoff/balun_core.toml (DRC, LVS, Magic's extraction and its one row) and on signoff/balun_driver.toml (every row on the merged netlist of the extracted core), then prints signoff/pending. `make bench BENCH=compression CORNER=ss_hot` runs one testbench at one corner. `make crossings` runs the sparam, balance and supply testbenches at the crossings of the ranges that the four corners leave out, and the compression and function testbenches at the two hot ones and at ss_cold_3v6, and `make headroom` prints the headroom of the signal-path devices on the schematic at the four corners and the four crossings; both are outside CI and recorded in doc/crossings.rst. `make layout-png` redraws doc/balun_core_layout.png. `make xfmr-tolerance`, outside CI, runs the sparam and compression testbenches at ss_hot over the transformer's tolerance set and writes doc/xfmr_tolerance.rst.
 
 `make model` compiles the Verilog-A model with OpenVAF into build/model/balun_driver.osdi, which the model testbench loads. Outside CI, `make results` runs every testbench at every corner on the schematic and on the extracted core and writes the datasheet's tables (doc/results.rst, doc/stress.rst, doc/model_fit.rst), `make plots` draws its curves (doc/plot_*.png) from the same runs, `make model-sweep` fits the model at the four corners and sweeps it alone over the band (doc/model_sweep.txt and doc/model_sweep.png), and `make body-effect` tabulates the body effect of the signal-path devices (doc/body_effect.txt).
 
@@ -102,8 +102,9 @@ Planted faults, each applied by signoff to a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/bias_lines_swapped.patch | VBCG and VBCS swapped at the top level | function row, tone gain 4.00 to 7.44 dB over the corners (function testbench, extracted core, CI run on commit 45c8512) |
-| tests/faults/tail_replica_two_fingers.patch | tail replica drawn with two fingers, tail current halved; the model's fitted gain and saturation level fall | gain row, 10.84 dB at ss_hot (sparam testbench, extracted core, CI run on commit 45c8512) |
+| tests/faults/bias_lines_swapped.patch | VBCG and VBCS swapped at the top level | function row, tone gain 4.8 to 8.5 dB over the corners (function testbench, extracted core, signoff run on commit 93f1b7f) |
+| tests/faults/tail_replica_two_fingers.patch | tail replica drawn with two fingers, tail current halved | gain row, 11.57 dB at ss_hot (sparam testbench, extracted core, signoff run on commit 93f1b7f) |
+| tests/faults/knee_divider_digits_swapped.patch | the knee divider's lower resistor typed 216.7 um for 261.7 um; the model fitted at tt takes a saturation level of 4.96 V instead of 4.13 V | knee row, 3.30 V at every corner (supply testbench, signoff run on commit 93f1b7f) |
 | tests/faults/gn_tower_on_gp.patch | the GN gate tower's via dropped on GP in the layout | LVS of balun_core |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF, Magic, Netgen, KLayout, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`, and gnuplot for the plots. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
