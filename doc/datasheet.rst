@@ -39,7 +39,7 @@ Pins
      - balanced output into 100 ohm differential
    * - IREF
      - input
-     - 1.12 to 1.37 V over the corners (headroom testbench, schematic, `make headroom` on commit 756379f)
+     - 1.12 to 1.37 V over the corners (headroom testbench, schematic, `make headroom` on commit 69c6b08)
      - sinks the 100 uA reference current
    * - VDD
      - supply
@@ -73,7 +73,7 @@ Operating conditions
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. Mismatch rows take 20 samples with fixed seeds at each corner.
 
-Two conditions inside these ranges fall outside the corners. With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 10.81 dB and the compression point 9.62 dBm (doc/crossings.rst), because the best-case balun loads meet the lowest gm of the fixed bias. The gain also follows the reference current: at ss_hot the lowest gain is 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, where MOP runs out of headroom (sparam testbench, extracted core, commit 9313913).
+Two conditions inside these ranges fall outside the corners and miss a row (doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.49 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.32 dBm) the output cascodes see 3.59 V from gate to drain and 4.66 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
 
 Bias against supply and temperature
 -----------------------------------
@@ -123,16 +123,16 @@ After a 1 us supply ramp the ptat core of the hot share settles within 62 to 187
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification and the project's own rows at every corner where they apply. The schematic and extracted columns come from the testbenches, run through `signoff sim` by `make results` on commit 756379f. The extracted column simulates the core extracted from its layout by Magic, with the fingers of each device merged (`make extracted`), the bias as schematic and the transformer as its model, and the schematic column simulates the hand-written core netlist, which carries no wire capacitance. The model column comes from the model testbench of the same run (the Verilog-A model fitted at that corner on the extracted core). Mismatch rows give the worst of the 20 samples. The sign-off itself is the CI run of `make check`.
+The table holds every row of the specification and the project's own rows at every corner where they apply. The schematic and extracted columns come from the testbenches, run through `signoff sim` by `make results` on commit 69c6b08. The extracted column simulates the core extracted from its layout by Magic, with the fingers of each device merged (`make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model, and the schematic column simulates the hand-written core netlist, which carries no wire capacitance. The model column comes from the model testbench of the same run (the Verilog-A model fitted at that corner on the extracted core). Mismatch rows give the worst of the 20 samples. The sign-off itself is the CI run of `make check`.
 
 .. include:: results.rst
 
-On the extracted core every row of the specification holds at the four corners except the output compression point at ss_hot, which reads 9.57 dBm against 10 dBm once the compression testbench lets the bias settle at each step. There the input current at compression passes the bias of the common-gate device, and the balun and the pair's input share the compression. Three project rows on the output stack are also missed: the gate-to-drain voltage of MOPC and MONC (3.55 V at tt, 4.07 V at ff_cold, 3.3 V allowed) and their drain-to-source voltage (4.69 and 5.12 V, 4.5 V allowed), 3 dB past compression. They hold at ss_hot and ss_cold. The gain at 1.9 GHz (18 dB asked for) is the fourth open row. All four stand in signoff/pending with their attempts in doc/failures.rst. The schematic misses the lowest gain and the compression point at ss_hot, because the extracted drain capacitance (about 90 fF a drain) moves the transformer's tuning down and raises its impedance, and it misses the amplitude balance in its worst mismatch sample at three corners. Every row is judged on the extracted core. The power-added efficiency is a stretch row and is missed (8.5% at tt).
+On the extracted core every row of the specification holds at the four corners. The output compression point is 10.47 dBm at ss_hot, where the hot share raises the tail to 42 mA, and 11.20 to 11.59 dBm elsewhere. The output stack holds its ratings 3 dB past compression at every corner, with the least margin at ss_cold (3.27 V gate to drain, 4.40 V drain to source), where neither correction acts. The worst amplitude balance is 0.93 dB (ff_cold, sample 18). The gain at 1.9 GHz (an own row asking 18 dB) is missed and stands in signoff/pending with its attempts in doc/failures.rst. The schematic misses the lowest gain at ss_hot and the compression point at every corner, and the amplitude balance in its worst mismatch sample at every corner, because it carries no wire capacitance and its many-finger devices have a larger gate conductance in the kit's model card than the drawn fingers. Every row is judged on the extracted core. The power-added efficiency, a stretch row, is 10.2% at tt.
 
 Main curves
 -----------
 
-The curves are drawn by `make plots` from the extracted-core runs of `make results` on commit 756379f.
+The curves are drawn by `make plots` from the extracted-core runs of `make results` on commit 69c6b08.
 
 .. figure:: plot_sparam.png
 
@@ -156,7 +156,7 @@ The curves are drawn by `make plots` from the extracted-core runs of `make resul
 
 .. figure:: balun_core_layout.png
 
-   The drawn core, 286 by 280 um (`make layout-png`). The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below in common-centroid groups mirrored about the line between DP and DN, and the decoupling MIMs down both edges.
+   The drawn core, 381 by 280 um (`make layout-png`). The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below in common-centroid groups mirrored about the line between DP and DN, and the decoupling MIMs down both edges.
 
 Behavioural model
 -----------------
@@ -201,7 +201,7 @@ The fitted parameters and the agreement at each corner come from the model testb
 
 .. include:: model_fit.rst
 
-The fit reproduces the transistors' AM-AM curve at 1.9 GHz within 0.011 to 0.019 dB rms and the gain across the band within 0.13 to 0.42 dB. The largest gain error sits at the band edges, and the model's lowest gain in the band (at 0.7 GHz) is 0.1 to 0.4 dB above that of the transistors. The two band-edge poles sit close together (f_L from 1.16 to 1.23 GHz, f_H from 1.37 to 1.94 GHz), so the model's gain peaks near 1.4 GHz like the transistors', and its midband voltage gain is the asymptote of the two poles rather than a gain that the block reaches.
+The fit reproduces the transistors' AM-AM curve at 1.9 GHz within 0.016 to 0.056 dB rms. Across the band it is rougher than before revision 4: the largest gain error is 0.58 to 0.84 dB, at the band edges, and the model's lowest gain in the band is 0.6 to 0.8 dB above that of the transistors. The two band-edge poles sit close together (f_L from 1.23 to 1.49 GHz, f_H from 1.25 to 1.55 GHz), so the model's gain peaks near 1.4 GHz like the transistors', and its midband voltage gain is the asymptote of the two poles rather than a gain that the block reaches. The lower primary tuning of revision 4 widened the transistors' response at the low edge, which two first-order edges follow less well.
 
 The model has a single saturation level after its band filter, so its output compression point is the same at every frequency. The transistors' compression point was compared with it only at 1.9 GHz. The model carries no output match (S22), no AM-PM, no memory of the bias lines, no gain steps or power-down, and no noise. It has no supply or temperature input, so each corner has its own fitted parameters.
 
@@ -217,11 +217,11 @@ What the bulk process forced
 Drain and well junctions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The output drains swing above the supply, because the transformer's centre tap holds them at VDD on average. Every NMOS body and the p-substrate are at VSS, so the n+ drain junctions of MOPC and MONC see the whole drain voltage to the substrate, and the drain MIMs CD see it across their dielectric. The table gives the largest voltages from the compression testbench on the extracted core at the 1 dB compression point and 3 dB past it (`make results` on commit 756379f), against the limits of the SG13G2 process specification (section 2.4, HV-NMOS, and section 2.12, MIM capacitor). Each figure is interpolated in input power between the steps of the sweep, as are the stack rows of the results table. The last column is the available input power at which the gate-to-drain voltage of MOPC or MONC first reaches 3.3 V.
+The output drains swing above the supply, because the transformer's centre tap holds them at VDD on average. Every NMOS body and the p-substrate are at VSS, so the n+ drain junctions of MOPC and MONC see the whole drain voltage to the substrate, and the drain MIMs CD see it across their dielectric. The table gives the largest voltages from the compression testbench on the extracted core at the 1 dB compression point and 3 dB past it (`make results` on commit 69c6b08), against the limits of the SG13G2 process specification (section 2.4, HV-NMOS, and section 2.12, MIM capacitor). Each figure is interpolated in input power between the steps of the sweep, as are the stack rows of the results table. The last column is the available input power at which the gate-to-drain voltage of MOPC or MONC first reaches 3.3 V.
 
 .. include:: stress.rst
 
-The junction and MIM limits (12 V from n+ to p-well, 15 V for the MIM) leave wide margin, since the drains peak at 6.5 V. The binding limits are those of the device itself. At the compression point every stack device is within its 3.3 V gate rating and the 4.5 V drain-to-source bound of the design at every corner (3.27 V and 4.39 V at ff_cold, the highest). 3 dB past compression the output cascodes exceed the gate rating at tt and ff_cold, and at ff_cold their drain-to-source voltage reaches 5.12 V, close to the 5.3 V minimum breakdown that the process specification gives for a 0.45 um device (it gives no figure for the 0.6 um length of MOPC and MONC). The cascode gate VBOC is ground-referenced, so it does not follow the supply, while the drains swing about VDD. Gate-to-source voltages stay at 2.0 V or less.
+The junction and MIM limits (12 V from n+ to p-well, 15 V for the MIM) leave wide margin, since the drains peak at 6.5 V. The binding limits are those of the device itself. At the compression point and 3 dB past it every stack device is within its 3.3 V gate rating and the 4.5 V drain-to-source bound of the design at every corner. The highest figures 3 dB past compression are 3.27 V gate to drain and 4.40 V drain to source at ss_cold, against the 5.3 V minimum breakdown that the process specification gives for a 0.45 um device (it gives no figure for the 0.6 um length of MOPC and MONC). Because the drains swing about VDD while a ground-referenced cascode gate would not, VBOC rises over its replica floor above the knee, and the tail falls there. Gate-to-source voltages stay at 2.1 V or less.
 
 Body effect
 ~~~~~~~~~~~
@@ -256,12 +256,12 @@ There is no floating body. The sources of MCG, the cascodes and the output pair 
      - 0.87 / 0.91 / 0.95 / 0.80
      - 0.169 / 0.179 / 0.173 / 0.165
 
-The body effect enters the design in three places. First, the input conductance of MCG is gm + gmb, so the match needs 15% less gm than a floating-body device, and the match moves with eta across the corners. Second, the balun is balanced when gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, where eta = gmb/gm of MCG at its own source voltage (0.175 to 0.183) and k = Cs/(Cs + Cin(MCS)). With equal loads the common-source path needs (1 + eta) times the common-gate gm through its divider, which is about 1.4 dB of amplitude error if eta is left out. The simulated error with no mismatch (0.31 dB at tt, BALP leading, in the balance plot above from the extracted core, `make results` on commit 756379f) shows the condition met to within about 4%. Third, the cascode and output-pair thresholds rise by 0.1 to 0.25 V above their zero-bias value, which is why VBOC comes out at 2.42 to 2.83 V over the four corners (headroom testbench, schematic, `make headroom` on commit 756379f) and why each cascode gate is made by a replica stack of the devices below it rather than by a drop from VDD.
+The body effect enters the design in three places. First, the input conductance of MCG is gm + gmb, so the match needs 15% less gm than a floating-body device, and the match moves with eta across the corners. Second, the balun is balanced when gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, where eta = gmb/gm of MCG at its own source voltage (0.175 to 0.183) and k = Cs/(Cs + Cin(MCS)). With equal loads the common-source path needs (1 + eta) times the common-gate gm through its divider, which is about 1.4 dB of amplitude error if eta is left out. The simulated error with no mismatch (0.31 dB at tt, BALP leading, in the balance plot above from the extracted core, `make results` on commit 69c6b08) shows the condition met to within about 4%. Third, the cascode and output-pair thresholds rise by 0.1 to 0.25 V above their zero-bias value, which is why VBOC's floor comes out at 2.41 to 2.83 V over the four corners (supply testbench at 3.0 V, extracted core, `make results` on commit 69c6b08) and why each cascode gate is made by a replica stack of the devices below it rather than by a drop from VDD.
 
 Stack height
 ~~~~~~~~~~~~
 
-The output branch stacks three devices (MTAIL, MOP, MOPC) under the transformer's half primary, and the balun stacks four elements (MSRC under the input node, MCG, MCGC and the load resistor). At ss_hot the drains fall to 1.53 V at their trough 3 dB past compression, with the cascode sources near 1.29 V on average (compression testbench, extracted core, runs of the results table), so a fourth device in the output branch has no room at 3.0 V. At 3.0 V and ss_hot the headroom testbench (schematic, `make headroom` on commit 756379f) leaves 0.108 V of Vds above saturation on MOP, the least of every signal-path device, 0.163 V on MCGC and at least 0.2 V on the rest. MCG and MCS are cascoded so that the load swing stays off the input node, and MOP is cascoded so that MOPC, with L = 0.6 um, takes the drain swing above the supply.
+The output branch stacks three devices (MTAIL, MOP, MOPC) under the transformer's half primary, and the balun stacks four elements (MSRC under the input node, MCG, MCGC and the load resistor). At ss_hot the drains fall to 1.42 V at their trough 3 dB past compression (compression testbench, extracted core, runs of the results table), so a fourth device in the output branch has no room at 3.0 V. At 3.0 V and ss_hot the headroom testbench (schematic, `make headroom` on commit 69c6b08) leaves 0.121 V of Vds above saturation on MOP, the least of every signal-path device there, 0.163 V on MCGC and at least 0.24 V on the rest; the 42 mA hot tail is why MTAIL is 2800 um and MOPC 800 um wide. MCG and MCS are cascoded so that the load swing stays off the input node, and MOP is cascoded so that MOPC, with L = 0.6 um, takes the drain swing above the supply.
 
 Absolute maximum ratings
 ------------------------
@@ -276,13 +276,13 @@ Absolute maximum ratings
      - 3.6 V
      - top of the specified range, the highest supply simulated
    * - available input power at 1.9 GHz, 3.6 V, -20 C
-     - -4.5 dBm
+     - -2.8 dBm
      - the output cascodes reach their 3.3 V gate-to-drain rating (stress table above, extracted core, ff_cold)
    * - available input power at 1.9 GHz, 3.3 V, 27 C
-     - -1.8 dBm
+     - -0.7 dBm
      - as above, tt
    * - available input power at 1.9 GHz, 3.0 V, -20 C
-     - -1.5 dBm
+     - -2.1 dBm
      - as above, ss_cold
    * - available input power at 1.9 GHz, 3.0 V, 85 C
      - +2.0 dBm
@@ -294,12 +294,12 @@ Absolute maximum ratings
      - -20 to 85 C
      - the specified range, the only one simulated
 
-The rated input power lies above the input compression point at every corner, by 0.2 dB at 3.6 V and -20 C (-4.68 dBm), 2.0 dB at tt and 3.4 dB at ss_cold, so the output 1 dB compression point is reached with every stack device within its rating. Driving further, to 3 dB past compression, takes MOPC and MONC past their gate rating at tt and ff_cold and their drain-to-source voltage to 5.12 V at ff_cold. These figures stand open in the cascode_vgd, stack_vgd and stack_vds rows.
+The rated input power lies above the input compression point at every corner, by 3.2 dB at 3.6 V and -20 C (-6.00 dBm), 4.0 dB at tt and 3.1 dB at ss_cold, so the output 1 dB compression point and 3 dB past it are reached with every stack device within its rating. At 3.0 V, 85 C with fast devices and best-case passives, a crossing of the ranges, 3 dB past compression exceeds the gate rating (doc/crossings.rst), so the rating there is the compression point itself.
 
 Transformer model
 -----------------
 
-The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.49 pF: the 0.22 pF MIM CD, 0.18 pF of MOPC's drain (junction and overlap, from the operating point of the sparam deck at tt on the extracted core of commit 9313913) and 0.09 pF of wiring (the merged netlist of `make extracted`). With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 281 + j108 ohm between the drains (transformer testbench at tt, commit 756379f). The results table gives its efficiency at every corner (60.6 to 61.6%). A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9% in the transformer testbench at tt on commit 9313913, model) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance`): a primary 10% low or a coupling of 0.70 takes the lowest gain to 11.75 and 11.73 dB, and coupling the halves at 0.6 takes the compression point to 8.73 dBm (run on commit 87ecd9f). A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
+The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.61 pF: the 0.22 pF MIM CD, 0.27 pF of the 800 um MOPC's drain (0.09 pF of junction and 0.18 pF of overlap, from the operating point of the sparam deck at tt on the extracted core of commit 93f1b7f) and 0.12 pF of wiring (the merged netlist of `make extracted`). With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 315 + j49 ohm between the drains (transformer testbench at tt, `make results` on commit 69c6b08). The results table gives its efficiency at every corner (60.6 to 61.6%). The cascodes were widened from 600 to 800 um in revision 4, which moved the drain capacitance from 0.49 to 0.61 pF and the primary's tuning down from about 2.1 to 1.9 GHz, and raised the lowest gain at ss_hot. A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9% in the transformer testbench at tt on commit 9313913, model) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance`); the figures there were run on commit 87ecd9f, before revision 4, and were not rerun on the present core. A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
 
 Not simulated
 -------------
@@ -307,9 +307,11 @@ Not simulated
 - Noise. The devices of ngspice are silent in transient, and no noise figure is specified. No .noise run was made.
 - The layout of the bias generator and of the transformer, which stay a schematic and a model. Only the core is drawn and extracted, and its extraction carries capacitance only, no resistance or inductance of the wiring.
 - Bond wires, the package, ESD protection and the supply network's impedance.
-- Self-heating, ageing and electromigration of the 36 mA tail and the output devices.
+- Self-heating, ageing and electromigration of the tail (26 to 43 mA over the corners) and the output devices.
 - The output compression point away from 1.9 GHz on the transistors. The model sweep gives it for the model only.
-- Compression and the tone gain at the cold crossings of the ranges (doc/crossings.rst).
+- Compression and the tone gain at ff_cold_passives_wcs, a cold crossing of the ranges (doc/crossings.rst).
+- The gain and compression point at 3.0, 3.3 and 3.6 V at one process corner, and a supply step during a tone.
+- The knee's behaviour under fast supply steps in the whole driver; the block alone overshoots once, by up to 67%, on a 3.0 to 3.6 V step in 100 ns, and settles in 0.6 to 1.6 us.
 - The kit's RF model cards (rfmode) in the sign-off. One sparam and one compression run at tt and ss_hot with them moved every figure by under 0.1 dB (doc/failures.rst).
 - The gain steps and power-down, which are not built.
 
@@ -345,22 +347,22 @@ Comparison with published work
      - 1.4 to 2.3 (balance within 1 dB)
      - 0.3 to 3.5 (best balance)
    * - gain (dB)
-     - 12.3 lowest, 16.0 at 1.9 GHz at tt (S21)
+     - 13.1 lowest, 17.0 at 1.9 GHz at tt (S21)
      - 19.1 at 1.85 GHz (S21)
      - 20 (small-signal)
      - 15
    * - output 1 dB compression (dBm)
-     - 9.6 at ss_hot, 11.2 at tt
+     - 10.5 at ss_hot, 11.2 at tt
      - 25
      - 18.2
      - not given
    * - amplitude / phase error
-     - 0.81 dB / 2.5 deg (mismatch, worst corner)
+     - 0.93 dB / 2.5 deg (mismatch, worst corner)
      - about 3 dB / not given
      - under 1 dB / up to 9 deg
      - under 0.3 dB / within 2 deg
    * - DC power (mW)
-     - 149.1
+     - 124.8 at tt
      - not given
      - not given
      - 21

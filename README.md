@@ -24,8 +24,8 @@ Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balu
 |---|---|---|---|
 | RFIN | input | 0 V (1 kohm to VSS behind the DC block) | single-ended 50 ohm RF input |
 | OUTP, OUTN | output | set by the load (floating secondary) | balanced output into 100 ohm differential |
-| IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 756379f) | sinks the 100 uA reference current from the bench source |
-| VDD | supply | 3.0 to 3.6 V | 149.1 mW at 3.3 V, 27 C (quiescent testbench, extracted core, `make results` on commit 756379f) |
+| IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 69c6b08) | sinks the 100 uA reference current from the bench source |
+| VDD | supply | 3.0 to 3.6 V | 124.8 mW at 3.3 V, 27 C (quiescent testbench, extracted core, `make results` on commit 69c6b08) |
 | VSS | ground | 0 V | ground and substrate |
 
 ## Blocks
@@ -42,40 +42,44 @@ Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balu
 
 The datasheet for users of the block is doc/datasheet.rst: pins, operating conditions, every row at every corner with schematic, extracted and model figures, the main curves, the model, what the bulk process forced, absolute maximum ratings and a comparison with published work.
 
-The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench at tt on commit 5a6122c, model). With 0.6 pF a drain it passes 61% of the primary power to the load at 1.9 GHz and presents 313 + j54 ohm between the drains. The primary halves couple at 0.5. The secondary capacitor, a 0.3 pF MIM, sits across the secondary in series with its damping resistor of salicided poly.
+The transformer's winding loss is a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q is 10 at 1.9 GHz while the centre tap drops only 26 mV at 17 mA. Q then rises with frequency: 3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz (transformer testbench at tt on commit 5a6122c, model). With 0.61 pF a drain (0.22 pF MIM, 0.27 pF of the 800 um cascode's drain, 0.12 pF of extracted wiring) it passes 61% of the primary power to the load at 1.9 GHz and presents 315 + j49 ohm between the drains (transformer testbench at tt, `make results` on commit 69c6b08). The primary halves couple at 0.5. The secondary capacitor, a 0.3 pF MIM, sits across the secondary in series with its damping resistor of salicided poly.
 
-The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 286 by 280 um. The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below, in common-centroid groups mirrored about the line between DP and DN, with RLP and RLN interleaved on the axis and the decoupling MIMs down both edges. DP and DN leave on TopMetal2 at the bottom edge.
+The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 381 by 280 um. The balun and the 20.6 pF input MIM array sit on the input side, the output pair and cascodes below, in common-centroid groups mirrored about the line between DP and DN, with RLP and RLN interleaved on the axis and the decoupling MIMs down both edges. DP and DN leave on TopMetal2 at the bottom edge.
 
 ## Results
 
-The figures come from `make results` on commit 756379f, which runs every testbench at every corner through `signoff sim`, on the schematic and on the extracted core: Magic's netlist of the drawn core with the fingers of each device merged (`make extracted`), the bias as schematic and the transformer as its model. The compression testbench lets the bias settle at every step (a 300 ns reference, then 100 ns steps), and doubling the steps moves the compression point at ss_hot by 0.001 dB. doc/datasheet.rst holds the whole table at every corner, with the model's figures beside them. Rows that are missed stand in signoff/pending.
+The figures come from `make results` on commit 69c6b08, which runs every testbench at every corner through `signoff sim`, on the schematic and on the extracted core: Magic's netlist of the drawn core with the fingers of each device merged (`make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model. The compression testbench lets the bias settle at every step (a 300 ns reference, then 100 ns steps). doc/datasheet.rst holds the whole table at every corner, with the model's figures beside them. Rows that are missed stand in signoff/pending.
 
 | row | limit | corner | schematic | extracted core |
 |---|---|---|---|---|
-| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.50 | 14.26 |
-| | | ss_hot | 11.77 (missed) | 12.30 |
-| | | ss_cold | 15.44 | 15.51 |
-| | | ff_cold | 15.39 | 15.18 |
+| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.95 | 14.73 |
+| | | ss_hot | 11.71 (missed) | 13.05 |
+| | | ss_cold | 15.49 | 16.08 |
+| | | ff_cold | 15.72 | 15.48 |
 | highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst | -12.69 (ff_cold) | -9.19 (ss_hot) |
 | lowest Mu1 / Mu2, 10 MHz to 10 GHz | above 1 | worst | 1.052 / 1.107 | 1.052 / 1.107 |
-| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 9.70 (missed) | 11.20 |
-| | | ss_hot | 7.93 (missed) | 9.57 (missed) |
-| | | ss_cold | 9.47 (missed) | 11.07 |
-| | | ff_cold | 10.02 | 11.57 |
-| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.0 | 8.5 (missed, stretch) |
-| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | worst | 1.35 (ss_hot, missed) | 0.81 (ff_cold) |
-| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst | 3.22 (ss_hot) | 2.53 (ff_cold) |
-| envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst | 0.017 (ff_cold) | 0.016 (ff_cold) |
-| quiescent power (mW) | at most 150 | tt | 149.13 | 149.13 |
-| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | 15.59 / 12.93 | 16.00 / 13.53 |
-| Verilog-A model against transistors, output 1 dB compression (dB) | at most 1 | worst | 0.113 (ff_cold) | 0.054 (ss_hot) |
+| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 9.47 (missed) | 11.20 |
+| | | ss_hot | 8.29 (missed) | 10.47 |
+| | | ss_cold | 9.53 (missed) | 11.59 |
+| | | ff_cold | 9.71 (missed) | 11.20 |
+| power-added efficiency at compression (%), stretch | at least 10 | tt | 6.8 | 10.2 |
+| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | worst | 1.30 (ss_hot, missed) | 0.93 (ff_cold) |
+| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst | 3.16 (ss_hot) | 2.51 (ff_cold) |
+| envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst | 0.016 (ss_cold) | 0.015 (ss_cold) |
+| quiescent power (mW) | at most 150 | tt | 124.84 | 124.84 |
+| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | 16.19 / 13.35 | 16.93 / 14.44 |
+| Verilog-A model against transistors, output 1 dB compression (dB) | at most 1 | worst, ff_cold | 0.200 | 0.134 |
 | transformer efficiency at 1.9 GHz (%), own row | at least 60 | worst, ss_hot | 60.6 (model) | 60.6 (model) |
-| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 15.62 / 12.97 (missed) | 16.02 / 13.55 (missed) |
-| stack Vgd at compression and 3 dB past (V), own rows stack_vgd and cascode_vgd | at most 3.3 | tt / ss_hot / ss_cold / ff_cold | 3.07 / 2.18 / 2.66 / 3.61 | 3.55 / 2.62 / 3.21 / 4.07 (missed at tt, ff_cold) |
-| stack Vgs (V), own row | at most 3.3 | worst, ss_hot | 1.98 | 2.00 |
-| stack Vds (V), own row | at most 4.5 | tt / ss_hot / ss_cold / ff_cold | 4.12 / 3.40 / 3.81 / 4.56 | 4.69 / 3.86 / 4.38 / 5.12 (missed at tt, ff_cold) |
+| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 16.22 / 13.38 (missed) | 16.95 / 14.46 (missed) |
+| stack Vgd at compression and 3 dB past (V), own rows stack_vgd and cascode_vgd | at most 3.3 | tt / ss_hot / ss_cold / ff_cold | 2.44 / 2.20 / 2.52 / 2.58 | 3.12 / 2.87 / 3.27 / 3.26 |
+| stack Vgs (V), own row | at most 3.3 | worst, ss_hot | 2.06 | 2.07 |
+| stack Vds (V), own row | at most 4.5 | tt / ss_hot / ss_cold / ff_cold | 3.46 / 3.45 / 3.64 / 3.54 | 4.17 / 4.11 / 4.40 / 4.27 |
+| supply knee (V), own row | 3.01 to 3.09 | tt / ss_hot / ss_cold / ff_cold | | 3.047 / 3.037 / 3.054 / 3.039 |
+| tail cut by the knee at 3.0 V (%), own row | at most 2 | worst, ss_hot | 0.009 | 0.009 |
+| VBOC lift at 3.0 V (mV), own row | at most 10 | worst, ss_hot | -0.82 | -0.88 |
+| tail settled after a 1 us supply ramp (ns), own row | at most 4000 | worst, ss_hot | 1552 | 1552 |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds except the output compression point at ss_hot, which is 0.43 dB short once the testbench lets the bias settle (the revision 2 testbench, stepping every 20 ns, read 10.17 dBm there). At the input compression point the matched input's peak current passes the 3.9 mA bias of the common-gate device, and the balun and the pair's input share the compression (-0.59 and -0.66 dB). The output stack holds its ratings at ss_hot and ss_cold and at the compression point at every corner, but 3 dB past compression MOPC and MONC see more than 3.3 V gate to drain and 4.5 V drain to source at tt and ff_cold. A lower tail with a higher cascode gate, set at each corner by hand, holds those rows (doc/attempts/stack_*.md); the generator that would make them from the supply is not built. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. The crossings of the ranges and the headroom of every signal-path device are in doc/crossings.rst, the transformer tolerance set in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds at the four corners. The compression point at ss_hot, which missed at 9.57 dBm in revision 3, reads 10.47 dBm with the tail raised to 42 mA by the hot share, and the output stack holds its ratings 3 dB past compression at every corner now that the supply knee cuts the tail and lifts VBOC above 3.05 V. The tightest margins are the stack's gate-to-drain voltage at ss_cold and ff_cold (3.27 and 3.26 V) and the amplitude balance at ff_cold (0.93 dB). The gain at 1.9 GHz (an own row of 18 dB) stays out of reach. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. At two crossings of the ranges outside the corners a row misses: the lowest gain at ss, 85 C with best-case passives (11.49 dB) and the stack stress 3 dB past compression at ff, 85 C, 3.0 V (3.59 V gate to drain). Both are listed in signoff/pending and described in doc/crossings.rst, with the headroom of every signal-path device; the transformer tolerance set is in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
 
 CPU time of one run at tt on this project's machine, ngspice on one thread a run, each testbench started with `signoff sim` while seven others ran beside it (balance runs its 20 samples on several cores and gives their sum):
 
