@@ -94,7 +94,7 @@ CPU time of one run at tt on this project's machine, ngspice on one thread a run
 | function | 192 s | 19.6 s |
 | model | 331 s | 129 s |
 
-The whole CI run, `.ci/run` in a fresh clone of commit 45c8512 with an empty HOME, took 360 s of wall time and 1961 s (32.7 minutes) of CPU on this 8-core machine, with both configurations whole and the three planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 13 of 20 spec items met and every failing row on the pending list. The compression testbench takes about 4 minutes of CPU a corner, at the plan's budget.
+The whole CI run, `.ci/run` in a fresh clone of commit 3d6ed18 with an empty HOME, took 1183 s of wall time and 91 minutes of CPU (user time) on this 8-core machine, with both configurations whole and the four planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 22 of 25 spec items met and every failing row on the pending list. Two unrelated simulations shared the machine for part of that run. The compression testbench now takes 800 to 1030 s a corner and the model testbench 430 to 550 s (run folders of that CI run), three to four times the times of commit 756379f, because the knee's 84 HBTs and the hot share's 10, each a VBIC device with its internal nodes, enlarge the matrix of every transient. This is over the plan's budget of 20 minutes of CI and 4 minutes of CPU a compression corner.
 
 ## Use
 
