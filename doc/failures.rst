@@ -347,3 +347,8 @@ The knee block was designed alone (balun_knee with its outputs held at fixed vol
 - The output clamp's gate saw the whole supply during a ramp while its drain sat at ground. It drains into the filter node instead.
 
 As first joined, the cut was scaled for a tail replica of 228 uA and took 90% of the 128 uA replica at 3.6 V (tail 3.9 mA). The cut's output device was narrowed to 44 um and its clamp device to 8 um, which gives 20% at 3.3 V and a cap near 28%.
+
+Merged and finger-by-finger netlists of the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sparam testbench on Magic's finger-by-finger netlist of the redrawn core (a copy of commit 3d6ed18 with the driver's extracted key removed) gives a lowest gain of 14.726 dB at tt and 13.052 dB at ss_hot and the same S11 to the printed digit (-9.624 and -9.190 dB) as the merged netlist. The compression testbench on the finger-by-finger netlist did not finish within signoff's 30 minutes at either corner on the loaded machine, so the compression rows were not compared between the two netlists.
