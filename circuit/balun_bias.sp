@@ -61,12 +61,14 @@ xmlcas lcas lcas VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1
 * output cascode floor, replica of mopc on a level diode
 * the level diode runs dense, so its overdrive grows at the hot and slow
 * corners as the saturation voltages of mop and the tail do
-xmp7 VBOCF pm VDD VDD sg13_hv_pmos w=64u l=1u ng=32
-xmocr VBOCF VBOCF loc VSS sg13_hv_nmos w=3.5u l=0.6u ng=1
-xmloc loc loc VSS VSS sg13_hv_nmos w=1.6u l=0.45u ng=1
+* 205 uA, twice the unit, to halve the floor's impedance under the lift
+xmp7 VBOCF pm VDD VDD sg13_hv_pmos w=128u l=1u ng=64
+xmocr VBOCF VBOCF loc VSS sg13_hv_nmos w=7u l=0.6u ng=2
+xmloc loc loc VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=2
 
 * supply lift over the floor
 * balun_knee passes its lift current from VBOC to VBOCF through this resistor,
 * so the floor's replica keeps its own current
-xrlift VBOC VBOCF VSS rppd w=1u l=83u
+* 2.15 kohm, so that VBOC settles within a step of the compression testbench
+xrlift VBOC VBOCF VSS rppd w=2u l=16.6u
 .ends balun_bias

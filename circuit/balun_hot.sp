@@ -2,14 +2,8 @@
 
 * ptat core, 1 to 8, about 14 uA at 27 c
 xq1 b1 b1 VSS VSS npn13G2 Nx=1
-xq2a pg b1 e2 VSS npn13G2 Nx=1
-xq2b pg b1 e2 VSS npn13G2 Nx=1
-xq2c pg b1 e2 VSS npn13G2 Nx=1
-xq2d pg b1 e2 VSS npn13G2 Nx=1
-xq2e pg b1 e2 VSS npn13G2 Nx=1
-xq2f pg b1 e2 VSS npn13G2 Nx=1
-xq2g pg b1 e2 VSS npn13G2 Nx=1
-xq2h pg b1 e2 VSS npn13G2 Nx=1
+* one Nx=8 device: the kit draws one area error per hbt, and q1 carries one
+xq2 pg b1 e2 VSS npn13G2 Nx=8
 xr1 e2 VSS VSS rppd w=1u l=17.5u
 * long pmos so that the copies hold their ratio from 3.0 to 3.6 V
 xmpd pg pg VDD VDD sg13_hv_pmos w=8u l=10u ng=1

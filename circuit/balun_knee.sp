@@ -6,7 +6,7 @@
 xr1a VDD filter VSS rppd w=1u l=300u
 xr1b filter tap VSS rppd w=1u l=200u
 * knee trim, 1 um longer lowers it by 8 mV
-xr2 tap VSS VSS rppd w=1u l=261.7u
+xr2 tap VSS VSS rppd w=1u l=267u
 * 4.7 pF against r1a parallel r1b, 146 ns
 xcf1 filter VSS cap_cmim w=28u l=28u
 xcf2 filter VSS cap_cmim w=28u l=28u
@@ -17,7 +17,9 @@ xcf4 filter VSS cap_cmim w=28u l=28u
 * a brokaw pair with its bases on tap is balanced only when tap sits at the
 * bandgap voltage, so it is the reference and the error amplifier at once, and
 * it cannot rest without current while the divider is powered
-* each hbt model carries its own area error of about 8 %, hence 40 devices a side
+* the kit draws one area error per hbt whatever its Nx, so the count sets the
+* spread: 8 a side, knee sigma about 19 mV at tt; each pair of devices costs
+* transient time in every testbench
 xunit1 unit tap emitter VSS npn13G2 Nx=1
 xunit2 unit tap emitter VSS npn13G2 Nx=1
 xunit3 unit tap emitter VSS npn13G2 Nx=1
@@ -26,38 +28,6 @@ xunit5 unit tap emitter VSS npn13G2 Nx=1
 xunit6 unit tap emitter VSS npn13G2 Nx=1
 xunit7 unit tap emitter VSS npn13G2 Nx=1
 xunit8 unit tap emitter VSS npn13G2 Nx=1
-xunit9 unit tap emitter VSS npn13G2 Nx=1
-xunit10 unit tap emitter VSS npn13G2 Nx=1
-xunit11 unit tap emitter VSS npn13G2 Nx=1
-xunit12 unit tap emitter VSS npn13G2 Nx=1
-xunit13 unit tap emitter VSS npn13G2 Nx=1
-xunit14 unit tap emitter VSS npn13G2 Nx=1
-xunit15 unit tap emitter VSS npn13G2 Nx=1
-xunit16 unit tap emitter VSS npn13G2 Nx=1
-xunit17 unit tap emitter VSS npn13G2 Nx=1
-xunit18 unit tap emitter VSS npn13G2 Nx=1
-xunit19 unit tap emitter VSS npn13G2 Nx=1
-xunit20 unit tap emitter VSS npn13G2 Nx=1
-xunit21 unit tap emitter VSS npn13G2 Nx=1
-xunit22 unit tap emitter VSS npn13G2 Nx=1
-xunit23 unit tap emitter VSS npn13G2 Nx=1
-xunit24 unit tap emitter VSS npn13G2 Nx=1
-xunit25 unit tap emitter VSS npn13G2 Nx=1
-xunit26 unit tap emitter VSS npn13G2 Nx=1
-xunit27 unit tap emitter VSS npn13G2 Nx=1
-xunit28 unit tap emitter VSS npn13G2 Nx=1
-xunit29 unit tap emitter VSS npn13G2 Nx=1
-xunit30 unit tap emitter VSS npn13G2 Nx=1
-xunit31 unit tap emitter VSS npn13G2 Nx=1
-xunit32 unit tap emitter VSS npn13G2 Nx=1
-xunit33 unit tap emitter VSS npn13G2 Nx=1
-xunit34 unit tap emitter VSS npn13G2 Nx=1
-xunit35 unit tap emitter VSS npn13G2 Nx=1
-xunit36 unit tap emitter VSS npn13G2 Nx=1
-xunit37 unit tap emitter VSS npn13G2 Nx=1
-xunit38 unit tap emitter VSS npn13G2 Nx=1
-xunit39 unit tap emitter VSS npn13G2 Nx=1
-xunit40 unit tap emitter VSS npn13G2 Nx=1
 xwide1 wide tap ptat VSS npn13G2 Nx=10
 xwide2 wide tap ptat VSS npn13G2 Nx=10
 xwide3 wide tap ptat VSS npn13G2 Nx=10
@@ -66,42 +36,10 @@ xwide5 wide tap ptat VSS npn13G2 Nx=10
 xwide6 wide tap ptat VSS npn13G2 Nx=10
 xwide7 wide tap ptat VSS npn13G2 Nx=10
 xwide8 wide tap ptat VSS npn13G2 Nx=10
-xwide9 wide tap ptat VSS npn13G2 Nx=10
-xwide10 wide tap ptat VSS npn13G2 Nx=10
-xwide11 wide tap ptat VSS npn13G2 Nx=10
-xwide12 wide tap ptat VSS npn13G2 Nx=10
-xwide13 wide tap ptat VSS npn13G2 Nx=10
-xwide14 wide tap ptat VSS npn13G2 Nx=10
-xwide15 wide tap ptat VSS npn13G2 Nx=10
-xwide16 wide tap ptat VSS npn13G2 Nx=10
-xwide17 wide tap ptat VSS npn13G2 Nx=10
-xwide18 wide tap ptat VSS npn13G2 Nx=10
-xwide19 wide tap ptat VSS npn13G2 Nx=10
-xwide20 wide tap ptat VSS npn13G2 Nx=10
-xwide21 wide tap ptat VSS npn13G2 Nx=10
-xwide22 wide tap ptat VSS npn13G2 Nx=10
-xwide23 wide tap ptat VSS npn13G2 Nx=10
-xwide24 wide tap ptat VSS npn13G2 Nx=10
-xwide25 wide tap ptat VSS npn13G2 Nx=10
-xwide26 wide tap ptat VSS npn13G2 Nx=10
-xwide27 wide tap ptat VSS npn13G2 Nx=10
-xwide28 wide tap ptat VSS npn13G2 Nx=10
-xwide29 wide tap ptat VSS npn13G2 Nx=10
-xwide30 wide tap ptat VSS npn13G2 Nx=10
-xwide31 wide tap ptat VSS npn13G2 Nx=10
-xwide32 wide tap ptat VSS npn13G2 Nx=10
-xwide33 wide tap ptat VSS npn13G2 Nx=10
-xwide34 wide tap ptat VSS npn13G2 Nx=10
-xwide35 wide tap ptat VSS npn13G2 Nx=10
-xwide36 wide tap ptat VSS npn13G2 Nx=10
-xwide37 wide tap ptat VSS npn13G2 Nx=10
-xwide38 wide tap ptat VSS npn13G2 Nx=10
-xwide39 wide tap ptat VSS npn13G2 Nx=10
-xwide40 wide tap ptat VSS npn13G2 Nx=10
 * 1 uA in the wide side at 27 C, 8 uA in the unit side
 xrptat ptat emitter VSS rppd w=1u l=440u
-* flat over temperature, tap balances at 1.046 V
-xremitter emitter VSS VSS rppd w=1u l=178u
+* flat over temperature, tap balances at 1.061 V
+xremitter emitter VSS VSS rppd w=1u l=166u
 
 * collector cascodes
 * gates follow tap rather than a divider tap: a supply step on the gates
@@ -126,13 +64,10 @@ xcout out VDD cap_cmim w=16u l=16u
 xmcl filter mirror out VDD sg13_hv_pmos w=2u l=1u ng=1
 
 * bias branch
-* own emitter resistor, so that these hbts do not move the balance of the pair
+* own emitter resistor, so that this hbt does not move the balance of the pair
 xbias1 bias_collector tap bias_emitter VSS npn13G2 Nx=1
-xbias2 bias_collector tap bias_emitter VSS npn13G2 Nx=1
-xbias3 bias_collector tap bias_emitter VSS npn13G2 Nx=1
-xbias4 bias_collector tap bias_emitter VSS npn13G2 Nx=1
 * clamp: 2 uA at 27 C, ICUT clamps at about 18 times this and rises with it over temperature
-xrbias bias_emitter VSS VSS rppd w=0.5u l=393u
+xrbias bias_emitter VSS VSS rppd w=0.5u l=373u
 xmcb bias_collector filter bias VSS sg13_hv_nmos w=2u l=1u ng=1
 xmpb bias bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
 xmpr reference bias VDD VDD sg13_hv_pmos w=2u l=12u ng=1
@@ -150,15 +85,20 @@ xmn0 sense sense VSS VSS sg13_hv_nmos w=4u l=2u ng=2
 xms tap sense VSS VSS sg13_hv_nmos w=8u l=2u ng=4
 
 * copies
-* cascoded so that each copy works near the drain voltage of the sense diode
-xmn1 lift_copy sense VSS VSS sg13_hv_nmos w=16u l=2u ng=8
-xmn1c lift reference lift_copy VSS sg13_hv_nmos w=8u l=1u ng=4
-* 17 times the sense diode, 65 uA/V
-xmnr iliftr_copy sense VSS VSS sg13_hv_nmos w=68u l=2u ng=34
-xmnrc ILIFTR reference iliftr_copy VSS sg13_hv_nmos w=34u l=1u ng=17
-xmpd lift lift VDD VDD sg13_hv_pmos w=32u l=1u ng=8
-* 17 times the sense diode, 65 uA/V
-xmplo ILIFT lift VDD VDD sg13_hv_pmos w=136u l=1u ng=34
+* cascoded so that the copy works near the drain voltage of the sense diode
+xmn1 lift_copy sense VSS VSS sg13_hv_nmos w=64u l=2u ng=32
+xmn1c lift reference lift_copy VSS sg13_hv_nmos w=32u l=1u ng=16
+* 16 times the sense diode, so that lift settles in about 20 ns at 3.3 V
+xmpd lift lift VDD VDD sg13_hv_pmos w=128u l=1u ng=32
+* 170 times the sense diode, 650 uA/V through 2.15 kohm; as sparse as before,
+* so it stays saturated with VBOC 0.1 V under VDD
+xmplo ILIFT lift VDD VDD sg13_hv_pmos w=1360u l=1u ng=340
+* return copy from its own diode, 5% under 170 for xmplo's short drain voltage,
+* so that it returns what ILIFT gives to within 1% at 3.3 and 3.6 V
+xmpret ret lift VDD VDD sg13_hv_pmos w=128u l=1u ng=32
+xmnret ret ret VSS VSS sg13_hv_nmos w=32u l=1u ng=16
+xmnr iliftr_copy ret VSS VSS sg13_hv_nmos w=324u l=1u ng=162
+xmnrc ILIFTR reference iliftr_copy VSS sg13_hv_nmos w=324u l=1u ng=162
 * slope: 7.5 times the sense diode here and 3.7 times in xmco, about 105 uA/V,
 * a fifth of the tail replica's 128 uA at 3.3 V
 xmp3 chain lift VDD VDD sg13_hv_pmos w=60u l=1u ng=15

@@ -352,3 +352,20 @@ Merged and finger-by-finger netlists of the redrawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sparam testbench on Magic's finger-by-finger netlist of the redrawn core (a copy of commit 3d6ed18 with the driver's extracted key removed) gives a lowest gain of 14.726 dB at tt and 13.052 dB at ss_hot and the same S11 to the printed digit (-9.624 and -9.190 dB) as the merged netlist. The compression testbench on the finger-by-finger netlist did not finish within signoff's 30 minutes at either corner on the loaded machine, so the compression rows were not compared between the two netlists.
+
+Simulation time of the knee and the hot share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 40 HBTs a side in the knee's comparator, four in its bias branch and ten in the hot share, every transient testbench ran three to four times longer, and the whole CI took 91 minutes of CPU (commit 3d6ed18). In a 500 ns stretch of the compression testbench at tt (signoff's deck cut to three steps, ngspice alone on one thread) the driver took 138 s, and 36 s with both blocks replaced by open outputs; the matrix's load and factor times grew with every device.
+
+- Each side of the comparator is now 8 instances, the bias branch one, and the hot share's 1:8 pair one eight-emitter device (its single Q1 already sets that pair's mismatch). The same stretch takes 79 s.
+- The fewer devices run at five times the current density, so their VBE rose and the knee moved to 3.17 V. The emitter resistor was shortened from 178 to 166 um, which brings the knee's spread over the corners back to about 15 mV, and the divider's lower resistor lengthened from 261.7 to 267 um. The single bias HBT carried 5% less current, the cut's cap fell from 28.6 to 27.2% at ff_cold, and MOPC saw 3.32 V gate to drain there 3 dB past compression (`signoff run` on a copy). The bias branch's resistor went from 393 to 373 um, which restores the cap.
+- The knee's mismatch is the price. 30 samples of the supply testbench at tt on the whole driver put the knee at 3.006 to 3.092 V (sigma 18.5 mV), against 3.017 to 3.071 V (sigma 12.0 mV) with 40 a side. 20 samples with one kind of mismatch at a time give sigma 18.9 mV from the HBTs, 6.8 mV from the MOS and 3.3 mV from the resistors. The knee's straight line is not where the cut begins: at 3.0 V the cut stays near 0.06% of the tail at every corner, even with the line at 2.95 V (the planted divider fault).
+- The KLU solver of ngspice took another 14% off, but under it the operating point of one balance sample at ff_cold failed, so it is not used.
+
+Cascode gate behind the lift resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the compression testbench's steps and reference doubled (400 ns reference, 200 ns steps), op1db at ss_hot read 10.498 dBm against 10.466 dBm with 100 ns steps (slimmed knee, `signoff sim` on copies). The settling proof of revision 3 (0.001 dB) no longer held. VBOC dipped by 2 to 5 mV at each step and was still rising by 1.7 mV over the last 40 ns of a step near compression, and the tail and cascode source nodes crept with it. VBOC's source was the 21.5 kohm lift resistor in series with the floor replica, about 150 ns with the cascode gates and their MIM. With the lift resistor replaced by 1 ohm (the lift is zero at 3.0 V) the two step lengths agree, 10.492 dBm both.
+
+The lift resistor is now 2.15 kohm and the knee's lift and return currents ten times larger (650 uA/V), so the lift's slope is kept. The return current comes from its own NMOS diode instead of the sense node, whose response the larger copy would have slowed. The return copy is sized 5% under the lift device, because the lift PMOS works with VBOC 0.1 to 0.3 V under VDD and gives about 5% less than its diode promises. The floor replica carries twice its current at the same density, which halves its impedance and halves the floor's shift from any difference between the two currents. The lift costs 0.16 mA at 3.3 V.
