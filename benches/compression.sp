@@ -13,19 +13,22 @@ rln outn cm 50
 rcm cm 0 25
 
 * stepped tone
-* a 200 ns reference, then 1 dB steps of 100 ns from -9 dBm, about 3 dB below
-* the lowest compression point, to one step beyond 3 dB past it. near
+* a 200 ns reference, then 1 dB steps of 100 ns from -8 dBm, 2 dB below the
+* lowest compression point, to one step beyond 3 dB past it. near
 * compression the output settles to 0.01 dB about 80 ns into a step (time
 * constant about 18 ns, ss_hot), and the common-source gate keeps a tail of
 * about 27 ns that moves the output by under 0.002 dB
 * steps of whole periods keep every time in the sidecar exact, because echo prints six digits
-.param freq=1.9g t0=0 tref=200n tstep=100n steps=13 pref=-30 pin0=-10 pstep=1 cycles=8 rload=100
+.param freq=1.9g t0=0 tref=200n tstep=100n steps=12 pref=-30 pin0=-9 pstep=1 cycles=8 rload=100
 .include benches/stepped_tone.inc
 
 .save v(src) v(rfin) v(outp) v(outn) i(vdd) v(vdd)
 .save v(xdut.dp) v(xdut.dn) v(xdut.vboc) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.gp) v(xdut.xcore.gn)
 .save v(xdut.xcore.tail)
 .csparam freq={freq} t0={t0} tref={tref} tstep={tstep} steps={steps} pref={pref} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
+* klu takes about a seventh off this deck at the four corners; it is not the
+* project's default, because the operating point of a balance sample failed under it
+.options klu
 .tran {dt} {tstop} 0 {dt}
 
 .control

@@ -14,6 +14,8 @@ rcm cm 0 25
 
 .save v(outp) v(outn)
 .csparam freq={freq} t0={t0} tref={tref} tstep={tstep} steps={steps} pref={pref} pin0={pin0} pstep={pstep} rload={rload} cycles={cycles}
+* klu, as in the compression testbench
+.options klu
 .tran {dt} {tstop} 0 {dt}
 
 .control
