@@ -13,13 +13,13 @@ rln outn cm 50
 rcm cm 0 25
 
 * stepped tone
-* a 200 ns reference, then 1 dB steps of 100 ns from -8 dBm, 2 dB below the
-* lowest compression point, to one step beyond 3 dB past it. near
+* a 150 ns reference, then 1 dB steps of 100 ns from -8 dBm, 2 dB below the
+* lowest compression point, to +1 dBm, past 3 dB over the highest. near
 * compression the output settles to 0.01 dB about 80 ns into a step (time
 * constant about 18 ns, ss_hot), and the common-source gate keeps a tail of
 * about 27 ns that moves the output by under 0.002 dB
 * steps of whole periods keep every time in the sidecar exact, because echo prints six digits
-.param freq=1.9g t0=0 tref=200n tstep=100n steps=12 pref=-30 pin0=-9 pstep=1 cycles=8 rload=100
+.param freq=1.9g t0=0 tref=150n tstep=100n steps=11 pref=-30 pin0=-9 pstep=1 cycles=8 rload=100
 .include benches/stepped_tone.inc
 
 .save v(src) v(rfin) v(outp) v(outn) i(vdd) v(vdd)

@@ -9,7 +9,7 @@ rcm cm 0 25
 
 * reference step at -30 dbm, then -7 to 0 dbm in 1 db steps held as long as
 * the compression testbench's, so both read the settled circuit
-.param freq=1.9g t0=0 tref=200n tstep=100n steps=9 pref=-30 pin0=-8 pstep=1 cycles=8 rload=100
+.param freq=1.9g t0=0 tref=150n tstep=100n steps=9 pref=-30 pin0=-8 pstep=1 cycles=8 rload=100
 .include benches/stepped_tone.inc
 
 .save v(outp) v(outn)
