@@ -39,7 +39,7 @@ Pins
      - balanced output into 100 ohm differential
    * - IREF
      - input
-     - 1.12 to 1.37 V over the corners (headroom testbench, schematic, `make headroom` on commit 69c6b08)
+     - 1.12 to 1.37 V over the corners (headroom testbench, schematic, `make headroom` on commit 78437dc)
      - sinks the 100 uA reference current
    * - VDD
      - supply
@@ -73,12 +73,12 @@ Operating conditions
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. Mismatch rows take 20 samples with fixed seeds at each corner.
 
-Two conditions inside these ranges fall outside the corners and miss a row (doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.49 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.32 dBm) the output cascodes see 3.59 V from gate to drain and 4.66 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
+Three conditions inside these ranges fall outside the corners and miss a row (doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.53 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.38 dBm) the output cascodes see 3.63 V from gate to drain and 4.68 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. With typical transistors at 3.0 V and 27 C they see 3.41 V from gate to drain 3 dB past compression, because the knee does not act at 3.0 V. Drive the input no further than the compression point at the low supply. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
 
 Bias against supply and temperature
 -----------------------------------
 
-The supply testbench ramps VDD from 2.9 to 3.7 V over 40 us after the power-up, with no signal, and reads the tail current from the primary's DC, VBOC and its lift over the replica floor. The knee is where the straight line of the lift between 3.3 and 3.6 V meets zero. Figures come from `make results` on commit 69c6b08 (extracted core, bias, knee and hot share as schematics).
+The supply testbench ramps VDD from 2.9 to 3.7 V over 40 us after the power-up, with no signal, and reads the tail current from the primary's DC, VBOC and its lift over the replica floor. The knee is where the straight line of the lift between 3.3 and 3.6 V meets zero. Figures come from `make results` on commit 78437dc (extracted core, bias, knee and hot share as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -90,49 +90,75 @@ The supply testbench ramps VDD from 2.9 to 3.7 V over 40 us after the power-up, 
      - lift slope (V/V)
      - tail change at 3.0 V (%)
    * - tt, 27 C
-     - 35.4 / 29.0 / 26.1
-     - 2.656 / 3.009 / 3.417
-     - 3.047
-     - 1.34
-     - 0.003
+     - 35.4 / 29.0 / 26.2
+     - 2.656 / 3.013 / 3.430
+     - 3.046
+     - 1.36
+     - 0.06
    * - ss, 85 C
-     - 42.1 / 37.1 / 32.6
-     - 2.825 / 3.212 / 3.518
-     - 3.037
-     - 1.07
-     - 0.009
+     - 42.0 / 37.4 / 32.6
+     - 2.827 / 3.196 / 3.499
+     - 3.066
+     - 1.21
+     - 0.06
    * - ss, -20 C
-     - 35.5 / 29.8 / 28.2
-     - 2.737 / 3.079 / 3.475
-     - 3.054
-     - 1.31
-     - 0.003
+     - 35.5 / 29.6 / 28.2
+     - 2.738 / 3.092 / 3.481
+     - 3.044
+     - 1.32
+     - 0.05
    * - ff, -20 C
-     - 35.7 / 28.1 / 26.7
-     - 2.406 / 2.772 / 3.190
-     - 3.039
-     - 1.37
-     - 0.003
+     - 35.7 / 28.0 / 26.8
+     - 2.407 / 2.791 / 3.235
+     - 3.032
+     - 1.39
+     - 0.05
 
-At ss, 85 C the lift flattens above 3.3 V because VBOC nears the supply and its feed leaves saturation; only the hot corner at the high supply is affected, and it is not a corner of the specification. The knee's own spread over 20 mismatch samples at tt, on the block alone, is 3.029 to 3.061 V (sigma 9 mV). The knee block draws about 46 uA and the hot share about 54 uA at 3.3 V, 27 C.
+At ss, 85 C the lift flattens above 3.3 V because VBOC nears the supply and its feed leaves saturation; only the hot corner at the high supply is affected, and it is not a corner of the specification. Over 30 mismatch samples of the supply testbench at tt on the whole driver the knee lies between 3.012 and 3.089 V (sigma 18.2 mV, `signoff sim` on commit 78437dc); the comparator has 8 HBTs a side, and the kit draws one area error per HBT whatever its emitter count (doc/failures.rst). The knee block draws 234 uA at 3.3 V, 27 C, of which about 160 uA is the lift current through VBOC's 2.15 kohm resistor, and the hot share 59 uA (quiescent testbench at tt with the blocks' supplies split out, on commit 78437dc).
 
-The knee's divider is filtered with about 150 ns, so the bias follows a sagging battery and passes supply ripple above a few MHz only weakly. The gain and compression point at 3.0, 3.3 and 3.6 V at one process corner, and a supply step during a tone, were not run.
+The knee's divider is filtered with about 150 ns, so the bias follows a sagging battery and passes supply ripple above a few MHz only weakly. At tt (27 C), against the supply (compression, sparam and quiescent testbenches, `signoff sim` with `--at vdd=3.0,3.6` on commit 78437dc, extracted core; 3.3 V from the results table):
 
-After a 1 us supply ramp the ptat core of the hot share settles within 62 to 187 ns and the tail within 0.01 to 1.55 us (startup testbench, same run); above the knee most of that time is the comparator's output slewing through its dead zone. During the ramp itself, before the knee's internal bias is up, two of its devices see 3.2 to 3.5 V from gate to drain for under 1 us (the block run alone); power-down, which comes with the modes, must hold them.
+.. list-table::
+   :header-rows: 1
+
+   * - supply (V)
+     - lowest gain (dB)
+     - gain at 1.9 GHz (dB)
+     - op1db (dBm)
+     - supply current, quiescent (mA)
+   * - 3.0
+     - 14.75
+     - 16.82
+     - 11.46
+     - 44.3
+   * - 3.3
+     - 14.73
+     - 16.96
+     - 11.22
+     - 38.2
+   * - 3.6
+     - 14.63
+     - 16.92
+     - 10.78
+     - 35.8
+
+A supply step with a -10 dBm tone running at 1.9 GHz, tt (benches/supply_step.sp: 100 ns steps from 3.3 to 3.6 V and then to 3.0 V, extracted core, circuit of commit 78437dc; `signoff sim` stopped at its 30-minute limit, and the deck it wrote was run by ngspice alone) moves the gain for about a microsecond. On the rise to 3.6 V the gain first rises by 0.11 dB, falls 0.05 dB under its final value 0.2 us later, and settles within 0.01 dB about 0.8 us after the step. On the fall to 3.0 V it dips by 0.55 dB for about 0.1 us, overshoots by 0.08 dB, and settles within 0.01 dB about 1.0 us after the step. The settled gains at that level are 16.68 dB at 3.3 V, 16.61 dB at 3.6 V and 16.58 dB at 3.0 V. The waveform was not split by node, so the share of the knee and of the bias lines in the dip is not known.
+
+After a 1 us supply ramp the ptat core of the hot share settles within 62 to 187 ns and the tail within 1.90 to 2.26 us (startup testbench, same run); above the knee most of that time is the comparator's output slewing through its dead zone. During the ramp itself, before the knee's internal bias is up, two of its devices see 3.2 to 3.5 V from gate to drain for under 1 us (the block run alone); power-down, which comes with the modes, must hold them.
 
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification and the project's own rows at every corner where they apply. The schematic and extracted columns come from the testbenches, run through `signoff sim` by `make results` on commit 69c6b08. The extracted column simulates the core extracted from its layout by Magic, with the fingers of each device merged (`make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model, and the schematic column simulates the hand-written core netlist, which carries no wire capacitance. The model column comes from the model testbench of the same run (the Verilog-A model fitted at that corner on the extracted core). Mismatch rows give the worst of the 20 samples. The sign-off itself is the CI run of `make check`.
+The table holds every row of the specification and the project's own rows at every corner where they apply. The schematic and extracted columns come from the testbenches, run through `signoff sim` by `make results` on commit 78437dc. The extracted column simulates the core extracted from its layout by Magic, with the fingers of each device merged (`make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model, and the schematic column simulates the hand-written core netlist, which carries no wire capacitance. The model column comes from the model testbench of the same run (the Verilog-A model fitted at that corner on the extracted core). Mismatch rows give the worst of the 20 samples. The sign-off itself is the CI run of `make check`.
 
 .. include:: results.rst
 
-On the extracted core every row of the specification holds at the four corners. The output compression point is 10.47 dBm at ss_hot, where the hot share raises the tail to 42 mA, and 11.20 to 11.59 dBm elsewhere. The output stack holds its ratings 3 dB past compression at every corner, with the least margin at ss_cold (3.27 V gate to drain, 4.40 V drain to source), where neither correction acts. The worst amplitude balance is 0.93 dB (ff_cold, sample 18). The gain at 1.9 GHz (an own row asking 18 dB) is missed and stands in signoff/pending with its attempts in doc/failures.rst. The schematic misses the lowest gain at ss_hot and the compression point at every corner, and the amplitude balance in its worst mismatch sample at every corner, because it carries no wire capacitance and its many-finger devices have a larger gate conductance in the kit's model card than the drawn fingers. Every row is judged on the extracted core. The power-added efficiency, a stretch row, is 10.2% at tt.
+On the extracted core every row of the specification holds at the four corners. The output compression point is 10.50 dBm at ss_hot, where the hot share raises the tail to 42 mA, and 11.18 to 11.63 dBm elsewhere. The output stack holds its ratings 3 dB past compression at every corner, with the least margin at ss_cold (3.28 V gate to drain, 4.42 V drain to source), where neither correction acts. The worst amplitude balance is 0.99 dB (ff_cold, sample 2), 0.01 dB inside the row; the balun is unchanged since the previous results (0.93 dB), and over the 20 samples at ff_cold the mean and spread of the error are 0.42 and 0.22 dB against 0.37 and 0.22 dB then, so the worst sample moved with the mismatch draws, which change whenever devices are added or removed anywhere in the netlist. The gain at 1.9 GHz (an own row asking 18 dB) is missed and stands in signoff/pending with its attempts in doc/failures.rst. The schematic misses the lowest gain at ss_hot and the compression point at every corner, and the amplitude balance in its worst mismatch sample at every corner, because it carries no wire capacitance and its many-finger devices have a larger gate conductance in the kit's model card than the drawn fingers. Every row is judged on the extracted core. The power-added efficiency, a stretch row, is 10.2% at tt.
 
 Main curves
 -----------
 
-The curves are drawn by `make plots` from the extracted-core runs of `make results` on commit 69c6b08.
+The curves are drawn by `make plots` from the extracted-core runs of `make results` on commit 78437dc.
 
 .. figure:: plot_sparam.png
 
@@ -144,7 +170,7 @@ The curves are drawn by `make plots` from the extracted-core runs of `make resul
 
 .. figure:: plot_compression.png
 
-   Output power, gain and power-added efficiency against available input power at 1.9 GHz, tt, from the stepped-tone compression testbench (a -30 dBm reference, then 100 ns a step).
+   Output power, gain and power-added efficiency against available input power at 1.9 GHz, tt, from the stepped-tone compression testbench (a -30 dBm reference of 200 ns, then 1 dB steps of 100 ns from -9 dBm).
 
 .. figure:: plot_balance.png
 
@@ -195,7 +221,7 @@ with tau_L = 1/(2 pi f_L) and tau_H = 1/(2 pi f_H). The band edges are internal 
      - output resistance (ohm), 100 by default
      - not fitted
 
-The model testbench (`model` in signoff/balun_driver.toml, benches/model.tcl) runs at each corner: an AC run and a stepped tone at 1.9 GHz on the transistors with the core extracted, the fit (measure/fit.tcl), and then the same two decks on the fitted model. The stepped tone has a 300 ns reference step at -30 dBm and then steps from -7 to 0 dBm of 100 ns each, held as long as those of the compression testbench. Both sweeps go through the same measurement code as the compression testbench (measure/sweep.tcl), and the transistors' compression point from this sweep lies within 0.01 dB of the compression testbench's at every corner (runs of the results table).
+The model testbench (`model` in signoff/balun_driver.toml, benches/model.tcl) runs at each corner: an AC run and a stepped tone at 1.9 GHz on the transistors with the core extracted, the fit (measure/fit.tcl), and then the same two decks on the fitted model. The stepped tone has a 200 ns reference step at -30 dBm and then steps from -7 to 0 dBm of 100 ns each, held as long as those of the compression testbench. Both sweeps go through the same measurement code as the compression testbench (measure/sweep.tcl), and the transistors' compression point from this sweep lies within 0.01 dB of the compression testbench's at every corner (runs of the results table).
 
 The fitted parameters and the agreement at each corner come from the model testbench on the extracted core, in the runs of the results table.
 
@@ -217,11 +243,11 @@ What the bulk process forced
 Drain and well junctions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The output drains swing above the supply, because the transformer's centre tap holds them at VDD on average. Every NMOS body and the p-substrate are at VSS, so the n+ drain junctions of MOPC and MONC see the whole drain voltage to the substrate, and the drain MIMs CD see it across their dielectric. The table gives the largest voltages from the compression testbench on the extracted core at the 1 dB compression point and 3 dB past it (`make results` on commit 69c6b08), against the limits of the SG13G2 process specification (section 2.4, HV-NMOS, and section 2.12, MIM capacitor). Each figure is interpolated in input power between the steps of the sweep, as are the stack rows of the results table. The last column is the available input power at which the gate-to-drain voltage of MOPC or MONC first reaches 3.3 V.
+The output drains swing above the supply, because the transformer's centre tap holds them at VDD on average. Every NMOS body and the p-substrate are at VSS, so the n+ drain junctions of MOPC and MONC see the whole drain voltage to the substrate, and the drain MIMs CD see it across their dielectric. The table gives the largest voltages from the compression testbench on the extracted core at the 1 dB compression point and 3 dB past it (`make results` on commit 78437dc), against the limits of the SG13G2 process specification (section 2.4, HV-NMOS, and section 2.12, MIM capacitor). Each figure is interpolated in input power between the steps of the sweep, as are the stack rows of the results table. The last column is the available input power at which the gate-to-drain voltage of MOPC or MONC first reaches 3.3 V.
 
 .. include:: stress.rst
 
-The junction and MIM limits (12 V from n+ to p-well, 15 V for the MIM) leave wide margin, since the drains peak at 6.5 V. The binding limits are those of the device itself. At the compression point and 3 dB past it every stack device is within its 3.3 V gate rating and the 4.5 V drain-to-source bound of the design at every corner. The highest figures 3 dB past compression are 3.27 V gate to drain and 4.40 V drain to source at ss_cold, against the 5.3 V minimum breakdown that the process specification gives for a 0.45 um device (it gives no figure for the 0.6 um length of MOPC and MONC). Because the drains swing about VDD while a ground-referenced cascode gate would not, VBOC rises over its replica floor above the knee, and the tail falls there. Gate-to-source voltages stay at 2.1 V or less.
+The junction and MIM limits (12 V from n+ to p-well, 15 V for the MIM) leave wide margin, since the drains peak at 6.5 V. The binding limits are those of the device itself. At the compression point and 3 dB past it every stack device is within its 3.3 V gate rating and the 4.5 V drain-to-source bound of the design at every corner. The highest figures 3 dB past compression are 3.28 V gate to drain and 4.42 V drain to source at ss_cold, against the 5.3 V minimum breakdown that the process specification gives for a 0.45 um device (it gives no figure for the 0.6 um length of MOPC and MONC). Because the drains swing about VDD while a ground-referenced cascode gate would not, VBOC rises over its replica floor above the knee, and the tail falls there. Gate-to-source voltages stay at 2.1 V or less.
 
 Body effect
 ~~~~~~~~~~~
@@ -256,12 +282,12 @@ There is no floating body. The sources of MCG, the cascodes and the output pair 
      - 0.87 / 0.91 / 0.95 / 0.80
      - 0.169 / 0.179 / 0.173 / 0.165
 
-The body effect enters the design in three places. First, the input conductance of MCG is gm + gmb, so the match needs 15% less gm than a floating-body device, and the match moves with eta across the corners. Second, the balun is balanced when gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, where eta = gmb/gm of MCG at its own source voltage (0.175 to 0.183) and k = Cs/(Cs + Cin(MCS)). With equal loads the common-source path needs (1 + eta) times the common-gate gm through its divider, which is about 1.4 dB of amplitude error if eta is left out. The simulated error with no mismatch (0.31 dB at tt, BALP leading, in the balance plot above from the extracted core, `make results` on commit 69c6b08) shows the condition met to within about 4%. Third, the cascode and output-pair thresholds rise by 0.1 to 0.25 V above their zero-bias value, which is why VBOC's floor comes out at 2.41 to 2.83 V over the four corners (supply testbench at 3.0 V, extracted core, `make results` on commit 69c6b08) and why each cascode gate is made by a replica stack of the devices below it rather than by a drop from VDD.
+The body effect enters the design in three places. First, the input conductance of MCG is gm + gmb, so the match needs 15% less gm than a floating-body device, and the match moves with eta across the corners. Second, the balun is balanced when gm(MCS) k RLN = (1 + eta) gm(MCG) RLP, where eta = gmb/gm of MCG at its own source voltage (0.175 to 0.183) and k = Cs/(Cs + Cin(MCS)). With equal loads the common-source path needs (1 + eta) times the common-gate gm through its divider, which is about 1.4 dB of amplitude error if eta is left out. The simulated error with no mismatch (0.31 dB at tt, BALP leading, in the balance plot above from the extracted core, `make results` on commit 78437dc) shows the condition met to within about 4%. Third, the cascode and output-pair thresholds rise by 0.1 to 0.25 V above their zero-bias value, which is why VBOC's floor comes out at 2.41 to 2.83 V over the four corners (supply testbench at 3.0 V, extracted core, `make results` on commit 78437dc) and why each cascode gate is made by a replica stack of the devices below it rather than by a drop from VDD.
 
 Stack height
 ~~~~~~~~~~~~
 
-The output branch stacks three devices (MTAIL, MOP, MOPC) under the transformer's half primary, and the balun stacks four elements (MSRC under the input node, MCG, MCGC and the load resistor). At ss_hot the drains fall to 1.42 V at their trough 3 dB past compression (compression testbench, extracted core, runs of the results table), so a fourth device in the output branch has no room at 3.0 V. At 3.0 V and ss_hot the headroom testbench (schematic, `make headroom` on commit 69c6b08) leaves 0.121 V of Vds above saturation on MOP, the least of every signal-path device there, 0.163 V on MCGC and at least 0.24 V on the rest; the 42 mA hot tail is why MTAIL is 2800 um and MOPC 800 um wide. MCG and MCS are cascoded so that the load swing stays off the input node, and MOP is cascoded so that MOPC, with L = 0.6 um, takes the drain swing above the supply.
+The output branch stacks three devices (MTAIL, MOP, MOPC) under the transformer's half primary, and the balun stacks four elements (MSRC under the input node, MCG, MCGC and the load resistor). At ss_hot the drains fall to 1.42 V at their trough 3 dB past compression (compression testbench, extracted core, runs of the results table), so a fourth device in the output branch has no room at 3.0 V. At 3.0 V and ss_hot the headroom testbench (schematic, `make headroom` on commit 78437dc) leaves 0.121 V of Vds above saturation on MOP, the least of every signal-path device there, 0.163 V on MCGC and at least 0.24 V on the rest; the 42 mA hot tail is why MTAIL is 2800 um and MOPC 800 um wide. MCG and MCS are cascoded so that the load swing stays off the input node, and MOP is cascoded so that MOPC, with L = 0.6 um, takes the drain swing above the supply.
 
 Absolute maximum ratings
 ------------------------
@@ -276,7 +302,7 @@ Absolute maximum ratings
      - 3.6 V
      - top of the specified range, the highest supply simulated
    * - available input power at 1.9 GHz, 3.6 V, -20 C
-     - -2.8 dBm
+     - -2.7 dBm
      - the output cascodes reach their 3.3 V gate-to-drain rating (stress table above, extracted core, ff_cold)
    * - available input power at 1.9 GHz, 3.3 V, 27 C
      - -0.7 dBm
@@ -294,12 +320,12 @@ Absolute maximum ratings
      - -20 to 85 C
      - the specified range, the only one simulated
 
-The rated input power lies above the input compression point at every corner, by 3.2 dB at 3.6 V and -20 C (-6.00 dBm), 4.0 dB at tt and 3.1 dB at ss_cold, so the output 1 dB compression point and 3 dB past it are reached with every stack device within its rating. At 3.0 V, 85 C with fast devices and best-case passives, a crossing of the ranges, 3 dB past compression exceeds the gate rating (doc/crossings.rst), so the rating there is the compression point itself.
+The rated input power lies above the input compression point at every corner, by 3.3 dB at 3.6 V and -20 C (-6.04 dBm), 4.0 dB at tt and 3.0 dB at ss_cold, so the output 1 dB compression point and 3 dB past it are reached with every stack device within its rating. At 3.0 V with fast devices at 85 C and best-case passives, and with typical devices at 27 C, 3 dB past compression exceeds the gate rating (doc/crossings.rst), so the rating at 3.0 V is the compression point itself.
 
 Transformer model
 -----------------
 
-The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.61 pF: the 0.22 pF MIM CD, 0.27 pF of the 800 um MOPC's drain (0.09 pF of junction and 0.18 pF of overlap, from the operating point of the sparam deck at tt on the extracted core of commit 93f1b7f) and 0.12 pF of wiring (the merged netlist of `make extracted`). With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 315 + j49 ohm between the drains (transformer testbench at tt, `make results` on commit 69c6b08). The results table gives its efficiency at every corner (60.6 to 61.6%). The cascodes were widened from 600 to 800 um in revision 4, which moved the drain capacitance from 0.49 to 0.61 pF and the primary's tuning down from about 2.1 to 1.9 GHz, and raised the lowest gain at ss_hot. A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9% in the transformer testbench at tt on commit 9313913, model) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance`); the figures there were run on commit 87ecd9f, before revision 4, and were not rerun on the present core. A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
+The transformer is the project's own lumped model, since the kit has no inductor model, and it is not drawn. It has a 24 nH centre-tapped primary made of two coupled 8 nH halves (coupling 0.5 between the halves), a 16 nH secondary, and a coupling of 0.75 from the whole primary to the secondary. Each winding has a Q of 10 at 1.9 GHz. Its loss is split into a DC resistance of top metal (1.5 ohm a primary half, 2 ohm for the secondary) in series with a resistor shunted by 50 nH, so that Q rises with frequency (3.7 at 0.7 GHz, 6.6 at 1.24 GHz, 10.0 at 1.9 GHz and 11.6 at 2.2 GHz, transformer testbench at tt on commit 5a6122c, model) while the centre tap drops only 26 mV at 17 mA. A 0.3 pF MIM across the secondary, in series with a salicided-poly damping resistor, completes the tuning. Each drain carries about 0.61 pF: the 0.22 pF MIM CD, 0.27 pF of the 800 um MOPC's drain (0.09 pF of junction and 0.18 pF of overlap, from the operating point of the sparam deck at tt on the extracted core of commit 93f1b7f) and 0.12 pF of wiring (the merged netlist of `make extracted`). With that the model passes 61% of the primary power to the load at 1.9 GHz, against a bound of 76.7% that its Q and coupling set, and presents 315 + j49 ohm between the drains (transformer testbench at tt, `make results` on commit 69c6b08). The results table gives its efficiency at every corner (60.6 to 61.6%). The cascodes were widened from 600 to 800 um in revision 4, which moved the drain capacitance from 0.49 to 0.61 pF and the primary's tuning down from about 2.1 to 1.9 GHz, and raised the lowest gain at ss_hot. A secondary closer to the bound costs transimpedance at 0.7 GHz, where the gain binds, and the best one found at constant transimpedance there (13 nH with 0.47 pF, 62.9% in the transformer testbench at tt on commit 9313913, model) lost 0.45 dB of gain at 2.2 GHz in the whole driver (doc/attempts/op1db_secondary_13n.md). doc/xfmr_tolerance.rst gives the sparam and compression figures at ss_hot over the model's tolerance set (`make xfmr-tolerance` on commit f5db6e3). Every case meets the gain and compression rows there; the least margins are 12.48 dB of lowest gain with the primary 10% low and 10.00 dBm with the primary halves coupled at 0.6, and the largest stack stress is 3.16 V gate to drain with the coupling at 0.70. A real transformer will differ in its coupling, its capacitance between windings and its self-resonance, none of which the model carries.
 
 Not simulated
 -------------

@@ -204,7 +204,7 @@ The review's lesser points: the RF model cards move every figure by under 0.1 dB
 After the settled compression testbench
 ---------------------------------------
 
-Findings E1 to E3 come from the landed design of revision 3, E4 to E8 from the review of plan revision 4. Figures are from `signoff sim` on commit 93f1b7f with the extracted core (merged netlist of `make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model, unless the row names a probe; the probes are described in doc/failures.rst.
+Findings E1 to E3 come from the landed design of revision 3, E4 to E8 from the review of plan revision 4. Figures are from `make results` on commit 78437dc with the extracted core (merged netlist of `make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model, unless the row names another run; the probes are described in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
@@ -218,32 +218,32 @@ Findings E1 to E3 come from the landed design of revision 3, E4 to E8 from the r
    * - E1
      - The op1db row missed at ss_hot (9.57 dBm), shared by the balun and the output stage.
      - high
-     - More tail current at 85 C: balun_hot adds a ptat-less-vbe share to the tail and pair replicas above about 40 C (tail 42.1 mA at ss_hot against 35.5 mA at 27 C, supply testbench), MTAIL at 2800 um and MOPC and MONC at 800 um keep MOP and MTAIL 0.1 V above saturation. op1db at ss_hot is 10.44 dBm (balun share -0.61 dB, output stage -0.63 dB) and the lowest gain 13.01 dB. The adaptive tail and the larger overdrive were not needed. The 10.5 dBm design target is missed by 0.06 dB.
+     - More tail current at 85 C: balun_hot adds a ptat-less-vbe share to the tail and pair replicas above about 40 C (tail 42.0 mA at ss_hot against 35.4 mA at 27 C, supply testbench), MTAIL at 2800 um and MOPC and MONC at 800 um keep MOP and MTAIL 0.1 V above saturation. op1db at ss_hot is 10.50 dBm (balun share -0.62 dB, output stage -0.63 dB) and the lowest gain 13.05 dB, at the 10.5 dBm design target. The adaptive tail and the larger overdrive were not needed.
      - compression testbench at every corner, shares printed
    * - E2
      - The stack rows missed at tt and ff_cold; no circuit made the hand-set levels from the supply.
      - high
-     - balun_knee cuts the tail replica above 3.05 V (20% at 3.3 V, capped near 28% from about 3.45 V) and lifts VBOC by about 1.35 V/V over its floor. Largest gate-to-drain voltage 3.12 V at tt and 3.26 V at ff_cold, largest drain-to-source 4.40 V (ss_cold).
+     - balun_knee cuts the tail replica above 3.05 V (20% at 3.3 V, capped near 28% from about 3.45 V) and lifts VBOC by about 1.35 V/V over its floor. Largest gate-to-drain voltage 3.12 V at tt and 3.24 V at ff_cold, largest drain-to-source 4.42 V (ss_cold).
      - stack rows at every corner; supply testbench
    * - E3
      - A bias that follows the supply turns supply changes into gain and compression changes.
      - medium
-     - The datasheet gives the tail, VBOC and the supply current against VDD from the supply testbench. The gain and compression at 3.0, 3.3 and 3.6 V at tt and the supply step during a tone are not run yet.
-     - supply testbench; listed in the datasheet as not run
+     - At tt the lowest gain moves by 0.12 dB and op1db from 11.46 to 10.78 dBm between 3.0 and 3.6 V, and the supply current from 44.3 to 35.8 mA (`signoff sim --at vdd=3.0,3.6` on commit 78437dc, doc/crossings.rst). With a -10 dBm tone at tt, 100 ns supply steps move the gain by up to +0.11 dB (to 3.6 V) and -0.55 dB for about 0.1 us (to 3.0 V), and it settles within 0.01 dB about 1 us after each step (supply step testbench, datasheet).
+     - supply testbench; the runs at 3.0 and 3.6 V and benches/supply_step.sp, once outside CI
    * - E4
      - A knee made from IREF through poly moves about +/-0.3 V with the sheet resistance.
      - high
-     - The knee is the balance voltage of a Brokaw pair of the kit's HBTs whose bases sit on a poly divider of VDD, so it is set by a bandgap voltage and a resistor ratio. It reads 3.038 to 3.054 V at the four corners.
+     - The knee is the balance voltage of a Brokaw pair of the kit's HBTs whose bases sit on a poly divider of VDD, so it is set by a bandgap voltage and a resistor ratio. It reads 3.032 to 3.066 V at the four corners, and 3.012 to 3.089 V over 30 mismatch samples at tt.
      - knee row at every corner; supply testbench at the crossings
    * - E5
      - At 3.6 V the tail alone has a window of about 29 to 35% cut between the gate rating and the op1db row.
      - high
-     - Most of the relief comes from VBOC (0.77 V of lift at ff_cold), the cut is capped near 28%, and op1db at ff_cold is 11.20 dBm with 3.26 V gate to drain.
+     - Most of the relief comes from VBOC (0.79 V of lift at ff_cold), the cut is capped near 28%, and op1db at ff_cold is 11.18 dBm with 3.24 V gate to drain.
      - compression at ff_cold; ss_cold_3v6 in `make crossings`
    * - E6
      - VBOC = max(floor, alpha VDD) fits no single alpha.
      - medium
-     - VBOC is its floor plus the knee's lift current through 21.5 kohm (poly against the knee's poly, so the slope is a resistor ratio). The lift at 3.0 V is under 1 mV at every corner.
+     - VBOC is its floor plus the knee's lift current through 2.15 kohm (poly against the knee's poly, so the slope is a resistor ratio). The lift at 3.0 V is 0.7 to 1.1 mV at the corners.
      - vboc_lift_3v0 row
    * - E7
      - Fixed PMOS sources beside the balun loads would break the gain steps.
@@ -253,17 +253,32 @@ Findings E1 to E3 come from the landed design of revision 3, E4 to E8 from the r
    * - E8
      - More current in MCG at the same gm + gmb leaves MCG and MCGC under 0.1 V of headroom.
      - high
-     - The balun's current is unchanged, so the case does not arise; its share at ss_hot stays at -0.61 dB.
+     - The balun's current is unchanged, so the case does not arise; its share at ss_hot stays at -0.62 dB.
      - headroom testbench (`make headroom`)
    * - F1
      - As built: a tail raised at 3.0 V, the fix that E1 proposed, takes ss_cold (3.0 V, -20 C) to 3.62 V gate to drain and 4.85 V drain to source with 22% more tail (probe on commit 7ca4442), and the knee cannot act at 3.0 V.
      - high
-     - The extra tail follows temperature instead (balun_hot, zero at 27 C and below). ss_cold reads 3.27 V and 4.40 V.
+     - The extra tail follows temperature instead (balun_hot, zero at 27 C and below). ss_cold reads 3.28 V and 4.42 V.
      - stack rows at ss_cold
    * - F2
      - As built: the knee's comparator tripped during power-up at 3.0 V and held the cut on for about 2 us, because its mirror gate charged from 1 uA after the cascodes came up.
      - medium
-     - The unit side's cascode follower is fed from the mirror, so the unit side cannot pull the output down before the mirror conducts. The tail settles 0.01 to 1.55 us after a 1 us supply ramp.
+     - The unit side's cascode follower is fed from the mirror, so the unit side cannot pull the output down before the mirror conducts. The tail settled 0.01 to 1.55 us after a 1 us supply ramp with 40 HBTs a side, and settles 1.90 to 2.26 us after it with 8 a side (F3).
      - startup testbench, tail_startup row
+   * - F3
+     - As built: the knee's 84 HBTs and the hot share's 10 made CI take 91 minutes of CPU against the plan's 40.
+     - medium
+     - 8 HBTs a side, one in the bias branch, one eight-emitter device in the hot share's pair, the knee retuned. The knee's mismatch sigma rises from 12.0 to 18.2 mV at tt. The compression testbench steps from -8 to +1 dBm with 150 ns references, and it and the model testbench use KLU. `.ci/run` on a fresh clone of commit 3d4a243 takes 34.3 minutes of CPU.
+     - CI run; supply testbench with 30 samples
+   * - F4
+     - As built: with the steps doubled, op1db at ss_hot moved by 0.032 dB, because VBOC sat behind the 21.5 kohm lift resistor (about 150 ns).
+     - high
+     - Lift resistor 2.15 kohm with ten times the lift and return currents, floor replica at twice its current. Doubled steps now move op1db at ss_hot by 0.001 dB (10.502 and 10.503 dBm, `signoff sim` on copies of commit 78437dc).
+     - compression testbench, once with doubled steps
+   * - F5
+     - As built: at tt with VDD at 3.0 V, 3 dB past compression, MOPC sees 3.41 V gate to drain.
+     - high
+     - None yet. The knee does not act at 3.0 V and the stack rows are judged at 3.0 V only with slow devices (ss_cold, 3.28 V). Listed with the crossing ff_hot_3v0 in signoff/pending.
+     - compression at tt with `--at vdd=3.0`
 
-The review's lesser points: the bias block gained a bandgap comparator and a ptat core, both shown to start at every corner; the core was redrawn and the merged extraction rerun; the worst amplitude balance rose from 0.81 to 0.93 dB (ff_cold, sample 18), about half of it from the cut and lift at 3.6 V (0.89 dB with the cut removed and 0.87 dB with the lift removed, probe copies of commit 93f1b7f); the datasheet's rated input power and the agreement of the merged and finger-by-finger netlists are not rerun yet.
+The review's lesser points: the bias block gained a bandgap comparator and a ptat core, both shown to start at every corner; the core was redrawn and the merged extraction rerun; the worst amplitude balance rose from 0.81 to 0.93 dB (ff_cold, sample 18), about half of it from the cut and lift at 3.6 V (0.89 dB with the cut removed and 0.87 dB with the lift removed, probe copies of commit 93f1b7f), and with the knee slimmed it reads 0.99 dB (ff_cold, sample 2) while the mean and spread of the 20 samples move by less than their standard error (0.37 and 0.22 dB before, 0.42 and 0.22 dB after); the datasheet's rated input power follows the stress table of the results run. MERGED_RESULT

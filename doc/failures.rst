@@ -361,7 +361,8 @@ With 40 HBTs a side in the knee's comparator, four in its bias branch and ten in
 - Each side of the comparator is now 8 instances, the bias branch one, and the hot share's 1:8 pair one eight-emitter device (its single Q1 already sets that pair's mismatch). The same stretch takes 79 s.
 - The fewer devices run at five times the current density, so their VBE rose and the knee moved to 3.17 V. The emitter resistor was shortened from 178 to 166 um, which brings the knee's spread over the corners back to about 15 mV, and the divider's lower resistor lengthened from 261.7 to 267 um. The single bias HBT carried 5% less current, the cut's cap fell from 28.6 to 27.2% at ff_cold, and MOPC saw 3.32 V gate to drain there 3 dB past compression (`signoff run` on a copy). The bias branch's resistor went from 393 to 373 um, which restores the cap.
 - The knee's mismatch is the price. 30 samples of the supply testbench at tt on the whole driver put the knee at 3.006 to 3.092 V (sigma 18.5 mV), against 3.017 to 3.071 V (sigma 12.0 mV) with 40 a side. 20 samples with one kind of mismatch at a time give sigma 18.9 mV from the HBTs, 6.8 mV from the MOS and 3.3 mV from the resistors. The knee's straight line is not where the cut begins: at 3.0 V the cut stays near 0.06% of the tail at every corner, even with the line at 2.95 V (the planted divider fault).
-- The KLU solver of ngspice took another 14% off, but under it the operating point of one balance sample at ff_cold failed, so it is not used.
+- The compression testbench's steps now run from 2 dB under the lowest compression point at the corners (-6.0 dBm at ff_cold) to +1 dBm, past 3 dB over the highest (-2.9 dBm at ss_hot), instead of from -16 to +2 dBm, and its reference and the model testbench's are 150 ns (five and a half times the 27 ns tail of the common-source gate) instead of 300 ns. At tt the 13-step sweep from -9 dBm with a 300 ns reference gave the same compression point and stress to the printed digit as the 20-step sweep from -16 dBm on the same circuit (11.2145 dBm, 3.1241 V). The results table of commit 78437dc was made with steps from -9 to +2 dBm and a 200 ns reference; the final sweep, with KLU, gives the same op1db, small-signal gain, PAE and stack figures to the printed digits at the four corners (`signoff sim` on a copy of commit 3d4a243).
+- The KLU solver of ngspice takes about a seventh off a transient of the driver, and gave the same figures to the printed digit in the sparam and compression testbenches at tt. Under it the operating point of one balance sample at ff_cold failed, so it is set only in the compression and model testbenches' decks, which ran under it at every corner.
 
 Cascode gate behind the lift resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

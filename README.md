@@ -24,8 +24,8 @@ Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balu
 |---|---|---|---|
 | RFIN | input | 0 V (1 kohm to VSS behind the DC block) | single-ended 50 ohm RF input |
 | OUTP, OUTN | output | set by the load (floating secondary) | balanced output into 100 ohm differential |
-| IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 69c6b08) | sinks the 100 uA reference current from the bench source |
-| VDD | supply | 3.0 to 3.6 V | 124.8 mW at 3.3 V, 27 C (quiescent testbench, extracted core, `make results` on commit 69c6b08) |
+| IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 78437dc) | sinks the 100 uA reference current from the bench source |
+| VDD | supply | 3.0 to 3.6 V | 125.9 mW at 3.3 V, 27 C (quiescent testbench, extracted core, `make results` on commit 78437dc) |
 | VSS | ground | 0 V | ground and substrate |
 
 ## Blocks
@@ -48,38 +48,38 @@ The core layout (doc/balun_core_layout.png, drawn by `make layout-png`) is 381 b
 
 ## Results
 
-The figures come from `make results` on commit 69c6b08, which runs every testbench at every corner through `signoff sim`, on the schematic and on the extracted core: Magic's netlist of the drawn core with the fingers of each device merged (`make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model. The compression testbench lets the bias settle at every step (a 300 ns reference, then 100 ns steps). doc/datasheet.rst holds the whole table at every corner, with the model's figures beside them. Rows that are missed stand in signoff/pending.
+The figures come from `make results` on commit 78437dc, which runs every testbench at every corner through `signoff sim`, on the schematic and on the extracted core: Magic's netlist of the drawn core with the fingers of each device merged (`make extracted`), the bias, knee and hot-share blocks as schematics and the transformer as its model. The compression testbench lets the bias settle at every step (a 200 ns reference, then 100 ns steps). doc/datasheet.rst holds the whole table at every corner, with the model's figures beside them. Rows that are missed stand in signoff/pending.
 
 | row | limit | corner | schematic | extracted core |
 |---|---|---|---|---|
-| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.95 | 14.73 |
+| lowest gain, 0.7 to 2.2 GHz (dB) | at least 12 | tt | 14.96 | 14.73 |
 | | | ss_hot | 11.71 (missed) | 13.05 |
 | | | ss_cold | 15.49 | 16.08 |
-| | | ff_cold | 15.72 | 15.48 |
+| | | ff_cold | 15.74 | 15.50 |
 | highest S11, 0.7 to 2.2 GHz (dB) | at most -8 | worst | -12.69 (ff_cold) | -9.19 (ss_hot) |
 | lowest Mu1 / Mu2, 10 MHz to 10 GHz | above 1 | worst | 1.052 / 1.107 | 1.052 / 1.107 |
-| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 9.47 (missed) | 11.20 |
-| | | ss_hot | 8.29 (missed) | 10.47 |
-| | | ss_cold | 9.53 (missed) | 11.59 |
-| | | ff_cold | 9.71 (missed) | 11.20 |
+| output 1 dB compression at 1.9 GHz (dBm) | at least 10 | tt | 9.48 (missed) | 11.22 |
+| | | ss_hot | 8.32 (missed) | 10.50 |
+| | | ss_cold | 9.54 (missed) | 11.63 |
+| | | ff_cold | 9.67 (missed) | 11.18 |
 | power-added efficiency at compression (%), stretch | at least 10 | tt | 6.8 | 10.2 |
-| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | worst | 1.30 (ss_hot, missed) | 0.93 (ff_cold) |
-| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst | 3.16 (ss_hot) | 2.51 (ff_cold) |
+| amplitude imbalance, worst of 20 mismatch samples (dB) | at most 1 | worst | 1.32 (ss_hot, missed) | 0.99 (ff_cold) |
+| phase error, worst of 20 mismatch samples (deg) | at most 10 | worst | 3.27 (ss_hot) | 3.18 (ff_cold) |
 | envelope residual 10 to 100 ns after a burst (%) | at most 2 | worst | 0.016 (ss_cold) | 0.015 (ss_cold) |
-| quiescent power (mW) | at most 150 | tt | 124.84 | 124.84 |
-| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | 16.19 / 13.35 | 16.93 / 14.44 |
-| Verilog-A model against transistors, output 1 dB compression (dB) | at most 1 | worst, ff_cold | 0.200 | 0.134 |
+| quiescent power (mW) | at most 150 | tt | 125.92 | 125.92 |
+| gain of a -25 dBm 1.9 GHz tone after power-up (dB) | at least 12 | tt / worst, ss_hot | 16.19 / 13.35 | 16.93 / 14.45 |
+| Verilog-A model against transistors, output 1 dB compression (dB) | at most 1 | worst, ff_cold | 0.198 | 0.145 |
 | transformer efficiency at 1.9 GHz (%), own row | at least 60 | worst, ss_hot | 60.6 (model) | 60.6 (model) |
-| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 16.22 / 13.38 (missed) | 16.95 / 14.46 (missed) |
-| stack Vgd at compression and 3 dB past (V), own rows stack_vgd and cascode_vgd | at most 3.3 | tt / ss_hot / ss_cold / ff_cold | 2.44 / 2.20 / 2.52 / 2.58 | 3.12 / 2.87 / 3.27 / 3.26 |
+| gain at 1.9 GHz, own row (dB) | at least 18 | tt / worst, ss_hot | 16.23 / 13.38 (missed) | 16.96 / 14.46 (missed) |
+| stack Vgd at compression and 3 dB past (V), own rows stack_vgd and cascode_vgd | at most 3.3 | tt / ss_hot / ss_cold / ff_cold | 2.45 / 2.21 / 2.53 / 2.55 | 3.12 / 2.89 / 3.28 / 3.24 |
 | stack Vgs (V), own row | at most 3.3 | worst, ss_hot | 2.06 | 2.07 |
-| stack Vds (V), own row | at most 4.5 | tt / ss_hot / ss_cold / ff_cold | 3.46 / 3.45 / 3.64 / 3.54 | 4.17 / 4.11 / 4.40 / 4.27 |
-| supply knee (V), own row | 3.01 to 3.09 | tt / ss_hot / ss_cold / ff_cold | | 3.047 / 3.037 / 3.054 / 3.039 |
-| tail cut by the knee at 3.0 V (%), own row | at most 2 | worst, ss_hot | 0.009 | 0.009 |
-| VBOC lift at 3.0 V (mV), own row | at most 10 | worst, ss_hot | -0.82 | -0.88 |
-| tail settled after a 1 us supply ramp (ns), own row | at most 4000 | worst, ss_hot | 1552 | 1552 |
+| stack Vds (V), own row | at most 4.5 | tt / ss_hot / ss_cold / ff_cold | 3.47 / 3.46 / 3.65 / 3.51 | 4.18 / 4.13 / 4.42 / 4.25 |
+| supply knee (V), own row | 3.01 to 3.09 | tt / ss_hot / ss_cold / ff_cold | | 3.046 / 3.066 / 3.044 / 3.032 |
+| tail cut by the knee at 3.0 V (%), own row | at most 2 | worst, ss_hot | 0.062 | 0.062 |
+| VBOC lift at 3.0 V (mV), own row | at most 10 | worst, ss_hot | 1.11 | 1.11 |
+| tail settled after a 1 us supply ramp (ns), own row | at most 4000 | worst, ss_cold | 2261 | 2261 |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds at the four corners. The compression point at ss_hot, which missed at 9.57 dBm in revision 3, reads 10.47 dBm with the tail raised to 42 mA by the hot share, and the output stack holds its ratings 3 dB past compression at every corner now that the supply knee cuts the tail and lifts VBOC above 3.05 V. The tightest margins are the stack's gate-to-drain voltage at ss_cold and ff_cold (3.27 and 3.26 V) and the amplitude balance at ff_cold (0.93 dB). The gain at 1.9 GHz (an own row of 18 dB) stays out of reach. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. At two crossings of the ranges outside the corners a row misses: the lowest gain at ss, 85 C with best-case passives (11.49 dB) and the stack stress 3 dB past compression at ff, 85 C, 3.0 V (3.59 V gate to drain). Both are listed in signoff/pending and described in doc/crossings.rst, with the headroom of every signal-path device; the transformer tolerance set is in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds at the four corners. The compression point at ss_hot, which missed at 9.57 dBm in revision 3, reads 10.50 dBm with the tail raised to 42 mA by the hot share, and the output stack holds its ratings 3 dB past compression at every corner now that the supply knee cuts the tail and lifts VBOC above 3.05 V. The tightest margins are the stack's gate-to-drain voltage at ss_cold and ff_cold (3.28 and 3.24 V) and the amplitude balance at ff_cold (0.99 dB in the worst of 20 samples, with the samples' mean and spread unchanged from the previous results). The gain at 1.9 GHz (an own row of 18 dB) stays out of reach. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. At points of the ranges outside the corners a row misses: the lowest gain at ss, 85 C with best-case passives (11.53 dB), and the stack's gate-to-drain voltage 3 dB past compression at ff, 85 C, 3.0 V (3.63 V) and at tt, 27 C, 3.0 V (3.41 V). Both are listed in signoff/pending and described in doc/crossings.rst, with the headroom of every signal-path device; the transformer tolerance set is in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
 
 CPU time of one run at tt on this project's machine, ngspice on one thread a run, each testbench started with `signoff sim` while seven others ran beside it (balance runs its 20 samples on several cores and gives their sum):
 
@@ -94,7 +94,7 @@ CPU time of one run at tt on this project's machine, ngspice on one thread a run
 | function | 192 s | 19.6 s |
 | model | 331 s | 129 s |
 
-The whole CI run, `.ci/run` in a fresh clone of commit 3d6ed18 with an empty HOME, took 1183 s of wall time and 91 minutes of CPU (user time) on this 8-core machine, with both configurations whole and the four planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 22 of 25 spec items met and every failing row on the pending list. Two unrelated simulations shared the machine for part of that run. The compression testbench now takes 800 to 1030 s a corner and the model testbench 430 to 550 s (run folders of that CI run), three to four times the times of commit 756379f, because the knee's 84 HBTs and the hot share's 10, each a VBIC device with its internal nodes, enlarge the matrix of every transient. This is over the plan's budget of 20 minutes of CI and 4 minutes of CPU a compression corner.
+The whole CI run, `.ci/run` in a fresh clone of commit 3d4a243 with an empty HOME, took 404 s of wall time and 34.3 minutes of CPU (user time) on this 8-core machine, with both configurations whole and the four planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 22 of 25 spec items met and every failing row on the pending list. A small simulation of another block ran beside it. The compression testbench took 220 to 280 s a corner and the model testbench 170 to 220 s, in wall time with the runs sharing the cores (run folders of that CI run). On commit 3d6ed18 the same run took 91 minutes of CPU, because the knee's 84 HBTs and the hot share's 10 enlarged the matrix of every transient; the knee now has 17 and the hot share 3, the compression sweep is shorter and the two stepped-tone decks use ngspice's KLU solver (doc/failures.rst).
 
 ## Use
 
@@ -108,7 +108,7 @@ Planted faults, each applied by signoff to a copy of the project:
 |---|---|---|
 | tests/faults/bias_lines_swapped.patch | VBCG and VBCS swapped at the top level | function row, tone gain 4.8 to 8.5 dB over the corners (function testbench, extracted core, signoff run on commit 93f1b7f) |
 | tests/faults/tail_replica_two_fingers.patch | tail replica drawn with two fingers, tail current halved | gain row, 11.57 dB at ss_hot (sparam testbench, extracted core, signoff run on commit 93f1b7f) |
-| tests/faults/knee_divider_digits_swapped.patch | the knee divider's lower resistor typed 216.7 um for 261.7 um; the model fitted at tt takes a saturation level of 4.96 V instead of 4.13 V | knee row, 3.30 V at every corner (supply testbench, signoff run on commit 93f1b7f) |
+| tests/faults/knee_divider_digits_swapped.patch | the knee divider's lower resistor typed 276 um for 267 um | knee row, 2.948 to 2.998 V at the four corners (supply testbench, `signoff sim` on a patched copy of the slimmed knee) |
 | tests/faults/gn_tower_on_gp.patch | the GN gate tower's via dropped on GP in the layout | LVS of balun_core |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF, Magic, Netgen, KLayout, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`, and gnuplot for the plots. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
