@@ -351,7 +351,7 @@ As first joined, the cut was scaled for a tail replica of 228 uA and took 90% of
 Merged and finger-by-finger netlists of the redrawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sparam testbench on Magic's finger-by-finger netlist of the redrawn core (a copy of commit 3d6ed18 with the driver's extracted key removed) gives a lowest gain of 14.726 dB at tt and 13.052 dB at ss_hot and the same S11 to the printed digit (-9.624 and -9.190 dB) as the merged netlist. The compression testbench on the finger-by-finger netlist did not finish within signoff's 30 minutes at either corner on the loaded machine, so the compression rows were not compared between the two netlists.
+The sparam testbench on Magic's finger-by-finger netlist of the redrawn core (a copy of commit 3d6ed18 with the driver's extracted key removed) gives a lowest gain of 14.726 dB at tt and 13.052 dB at ss_hot and the same S11 to the printed digit (-9.624 and -9.190 dB) as the merged netlist. The compression testbench on the finger-by-finger netlist did not finish within signoff's 30 minutes at either corner on the loaded machine, so the compression rows were not compared between the two netlists. With the slimmed knee, and signoff's time-outs tripled (patience 3), it finished at both corners on copies of commit 78437dc: op1db 11.2208 and 10.5020 dBm against 11.2209 and 10.5021 dBm on the merged netlist (results table of the same commit), the largest gate-to-drain voltage 3.1208 and 2.8885 V against 3.1221 and 2.8889 V, and the largest drain-to-source voltage 4.1770 and 4.1293 V against 4.1781 and 4.1294 V, at tt and ss_hot. Each run took over 35 minutes of CPU, about eight times the merged netlist's.
 
 Simulation time of the knee and the hot share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
