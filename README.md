@@ -4,7 +4,7 @@ A wideband active-balun PA driver, a hard RF macro for the NB-IoT radio of a wea
 
 The input stage is a cascoded common-gate/common-source balun. The common-gate device MCG sets the input match through gm + gmb, and the common-source device MCS takes the same input node through a coupling capacitor and gives the inverted path. The two outputs BALP and BALN are AC-coupled to a cascode differential pair on a tail current source, which drives the centre-tapped primary of a lumped output transformer. A series RC from each drain back to its gate is the stability network, and a damping resistor from each pair gate to VBOUT holds the common mode there. A current mirror fed with 100 uA at IREF makes every bias line. Each cascode gate comes from its own ground-referenced replica stack: VBCAS for the common-gate path, VBCSC for the common-source path (over the replica VBCS that also biases MCS, so that MCS sees its replica's drain voltage) and VBOC for the output cascodes. VBOUT, which takes the common-mode step of the coupling capacitors at every change of drive, is driven by a PMOS follower of its replica so that the bias settles within about 80 ns (probe deck at ss_hot on the extracted core, doc/failures.rst).
 
-Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balun_knee) takes up to 28% of the tail and lifts VBOC over its floor by about 1.35 V per volt, so that the output stack stays within its ratings at 3.3 and 3.6 V. Its knee is the balance point of a Brokaw pair of the kit's HBTs whose bases sit on a poly divider of VDD, so it is set by a bandgap voltage and a resistor ratio and not by the sheet resistance. Above about 40 C the hot share (balun_hot), a ptat voltage less a vbe over poly, adds up to a fifth to the tail and to the pair's replica, because the compression point binds at 85 C and 3.0 V while the stack's stress binds cold.
+Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balun_knee) takes up to 28% of the tail and lifts VBOC over its floor by about 1.35 V per volt (supply testbench, extracted core with the bias blocks as schematics, `make results` on commit 78437dc; knee 3.032 to 3.066 V at the four corners), so that the output stack stays within its ratings at 3.3 and 3.6 V. Its knee is the balance point of a Brokaw pair of the kit's HBTs whose bases sit on a poly divider of VDD, so it is set by a bandgap voltage and a resistor ratio and not by the sheet resistance. Above about 40 C the hot share (balun_hot), a ptat voltage less a vbe over poly, adds up to a fifth to the tail and to the pair's replica (42.0 mA of tail at ss_hot against 35.4 mA at 27 C, supply testbench of the same runs), because the compression point binds at 85 C and 3.0 V while the stack's stress binds cold.
 
 ```
              +------------------------------ balun_core (drawn) ---------------------------------+
@@ -94,7 +94,7 @@ CPU time of one run at tt on this project's machine, ngspice on one thread a run
 | function | 192 s | 19.6 s |
 | model | 331 s | 129 s |
 
-The whole CI run, `.ci/run` in a fresh clone of commit 3d4a243 with an empty HOME, took 404 s of wall time and 34.3 minutes of CPU (user time) on this 8-core machine, with both configurations whole and the four planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 22 of 25 spec items met and every failing row on the pending list. A small simulation of another block ran beside it. The compression testbench took 220 to 280 s a corner and the model testbench 170 to 220 s, in wall time with the runs sharing the cores (run folders of that CI run). On commit 3d6ed18 the same run took 91 minutes of CPU, because the knee's 84 HBTs and the hot share's 10 enlarged the matrix of every transient; the knee now has 17 and the hot share 3, the compression sweep is shorter and the two stepped-tone decks use ngspice's KLU solver (doc/failures.rst).
+The whole CI run, `.ci/run` in a fresh clone of commit 3d4a243 with an empty HOME, took 404 s of wall time and 34.3 minutes of CPU (user time) on this 8-core machine, with both configurations whole and the four planted faults: balun_core SIGNOFF PASS, balun_driver SIGNOFF OPEN with 22 of 25 spec items met and every failing row on the pending list. A small simulation of another block ran beside it. On commit f89d3e8, on a machine whose runs are about 1.6 times slower (the quiescent testbench alone at tt takes 15.2 s), `.ci/run` in a fresh clone with nothing beside it took 601 s of wall time and 57.4 minutes of CPU, with the same verdicts. The compression testbench took 220 to 280 s a corner and the model testbench 170 to 220 s, in wall time with the runs sharing the cores (run folders of that CI run). On commit 3d6ed18 the same run took 91 minutes of CPU, because the knee's 84 HBTs and the hot share's 10 enlarged the matrix of every transient; the knee now has 17 and the hot share 3, the compression sweep is shorter and the two stepped-tone decks use ngspice's KLU solver (doc/failures.rst).
 
 ## Use
 
