@@ -70,10 +70,12 @@ Operating conditions
      - 50 ohm, single-ended
    * - load
      - 100 ohm differential, common mode terminated in 50 ohm
+   * - ground
+     - VSS on the ground of the source, the load and the supply's decoupling, with no inductance between them
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. Mismatch rows take 20 samples with fixed seeds at each corner.
 
-Three conditions inside these ranges fall outside the corners and miss a row (doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.53 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.38 dBm) the output cascodes see 3.63 V from gate to drain and 4.68 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. With typical transistors at 3.0 V and 27 C they see 3.41 V from gate to drain 3 dB past compression, because the knee does not act at 3.0 V. Drive the input no further than the compression point at the low supply. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
+Four conditions inside these ranges fall outside the corners and miss a row (doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.53 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.38 dBm) the output cascodes see 3.63 V from gate to drain and 4.68 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. With typical transistors at 3.0 V and 27 C they see 3.41 V from gate to drain 3 dB past compression, because the knee does not act at 3.0 V. With typical transistors at 3.3 V and 85 C they also exceed the gate rating 3 dB past compression. Drive the input no further than the compression point at the low supply. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
 
 Bias against supply and temperature
 -----------------------------------
@@ -166,7 +168,7 @@ The curves are drawn by `make plots` from the extracted-core runs of `make resul
 
 .. figure:: plot_stability.png
 
-   Mu1 and Mu2 from 10 MHz to 10 GHz at the four corners, with the common-mode output terminated in 50 ohm. The lowest values (1.052 and 1.107) sit at the ends of the sweep, where they are set by the output and input losses.
+   Mu1 and Mu2 from 10 MHz to 10 GHz at the four corners, with the common-mode output terminated in 50 ohm. They hold only with VSS on the ground of the source and load. Inductance in that return, even that of a short bond wire, takes both below 1. The lowest values (1.052 and 1.107) sit at the ends of the sweep, where they are set by the output and input losses.
 
 .. figure:: plot_compression.png
 
@@ -229,7 +231,7 @@ The fitted parameters and the agreement at each corner come from the model testb
 
 The fit reproduces the transistors' AM-AM curve at 1.9 GHz within 0.016 to 0.056 dB rms. Across the band it is rougher than before revision 4: the largest gain error is 0.58 to 0.84 dB, at the band edges, and the model's lowest gain in the band is 0.6 to 0.8 dB above that of the transistors. The two band-edge poles sit close together (f_L from 1.23 to 1.49 GHz, f_H from 1.25 to 1.55 GHz), so the model's gain peaks near 1.4 GHz like the transistors', and its midband voltage gain is the asymptote of the two poles rather than a gain that the block reaches. The lower primary tuning of revision 4 widened the transistors' response at the low edge, which two first-order edges follow less well.
 
-The model has a single saturation level after its band filter, so its output compression point is the same at every frequency. The transistors' compression point was compared with it only at 1.9 GHz. The model carries no output match (S22), no AM-PM, no memory of the bias lines, no gain steps or power-down, and no noise. It has no supply or temperature input, so each corner has its own fitted parameters.
+The model has a single saturation level after its band filter, so its output compression point is the same at every frequency. The transistors' compression point was compared with it only at 1.9 GHz. Away from 1.9 GHz the transistors compress at a lower output power, most at the low band edge, so the model overstates the compression point there and holds it at 1.9 GHz only. The model carries no output match (S22), no AM-PM, no memory of the bias lines, no gain steps or power-down, and no noise. It has no supply or temperature input, so each corner has its own fitted parameters.
 
 `make model-sweep` fits the model at the four corners and then sweeps it alone from -30 to +9 dBm at six frequencies across the band and its small-signal gain from 0.7 to 2.2 GHz. Its table, doc/model_sweep.txt, and plot, doc/model_sweep.png, are written by model/sweep.tcl and record any failed corner or frequency in the table.
 
@@ -332,9 +334,8 @@ Not simulated
 
 - Noise. The devices of ngspice are silent in transient, and no noise figure is specified. No .noise run was made.
 - The layout of the bias generator and of the transformer, which stay a schematic and a model. Only the core is drawn and extracted, and its extraction carries capacitance only, no resistance or inductance of the wiring.
-- Bond wires, the package, ESD protection and the supply network's impedance.
+- The package, ESD protection and the supply network's impedance.
 - Self-heating, ageing and electromigration of the tail (26 to 43 mA over the corners) and the output devices.
-- The output compression point away from 1.9 GHz on the transistors. The model sweep gives it for the model only.
 - Compression and the tone gain at ff_cold_passives_wcs, a cold crossing of the ranges (doc/crossings.rst).
 - The gain and compression point at 3.0, 3.3 and 3.6 V at one process corner, and a supply step during a tone.
 - The knee's behaviour under fast supply steps in the whole driver; the block alone overshoots once, by up to 67%, on a 3.0 to 3.6 V step in 100 ns, and settles in 0.6 to 1.6 us.

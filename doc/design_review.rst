@@ -280,5 +280,10 @@ Findings E1 to E3 come from the landed design of revision 3, E4 to E8 from the r
      - high
      - None yet. The knee does not act at 3.0 V and the stack rows are judged at 3.0 V only with slow devices (ss_cold, 3.28 V). Listed with the crossing ff_hot_3v0 in signoff/pending.
      - compression at tt with `--at vdd=3.0`
+   * - F6
+     - As documented: the Mu rows without their ground condition, the model's compression point across the band, and tt at 3.3 V and 85 C safe 3 dB past compression.
+     - medium
+     - Datasheet, README and signoff/pending state each limit.
+     - no run
 
 The review's lesser points: the bias block gained a bandgap comparator and a ptat core, both shown to start at every corner; the core was redrawn and the merged extraction rerun; the worst amplitude balance rose from 0.81 to 0.93 dB (ff_cold, sample 18), about half of it from the cut and lift at 3.6 V (0.89 dB with the cut removed and 0.87 dB with the lift removed, probe copies of commit 93f1b7f), and with the knee slimmed it reads 0.99 dB (ff_cold, sample 2) while the mean and spread of the 20 samples move by less than their standard error (0.37 and 0.22 dB before, 0.42 and 0.22 dB after); the datasheet's rated input power follows the stress table of the results run. On the finger-by-finger netlist of the redrawn core the compression testbench gives the merged netlist's op1db within 0.001 dB at tt and ss_hot, and its stack figures within 1.3 mV (`signoff sim` on copies of commit 78437dc with the extracted key removed and patience 3, doc/failures.rst).

@@ -26,7 +26,7 @@ Two corrections ride on the mirror. Above a knee of 3.05 V the supply knee (balu
 | OUTP, OUTN | output | set by the load (floating secondary) | balanced output into 100 ohm differential |
 | IREF | input | 1.12 to 1.37 V (headroom testbench, schematic, `make headroom` on commit 78437dc) | sinks the 100 uA reference current from the bench source |
 | VDD | supply | 3.0 to 3.6 V | 125.9 mW at 3.3 V, 27 C (quiescent testbench, extracted core, `make results` on commit 78437dc) |
-| VSS | ground | 0 V | ground and substrate |
+| VSS | ground | 0 V | ground and substrate, on the ground of the source and load with no inductance between them, which the stability needs |
 
 ## Blocks
 
@@ -79,7 +79,7 @@ The figures come from `make results` on commit 78437dc, which runs every testben
 | VBOC lift at 3.0 V (mV), own row | at most 10 | worst, ss_hot | 1.11 | 1.11 |
 | tail settled after a 1 us supply ramp (ns), own row | at most 4000 | worst, ss_cold | 2261 | 2261 |
 
-The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds at the four corners. The compression point at ss_hot, which missed at 9.57 dBm in revision 3, reads 10.50 dBm with the tail raised to 42 mA by the hot share, and the output stack holds its ratings 3 dB past compression at every corner now that the supply knee cuts the tail and lifts VBOC above 3.05 V. The tightest margins are the stack's gate-to-drain voltage at ss_cold and ff_cold (3.28 and 3.24 V) and the amplitude balance at ff_cold (0.99 dB in the worst of 20 samples, with the samples' mean and spread unchanged from the previous results). The gain at 1.9 GHz (an own row of 18 dB) stays out of reach. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. At points of the ranges outside the corners a row misses: the lowest gain at ss, 85 C with best-case passives (11.53 dB), and the stack's gate-to-drain voltage 3 dB past compression at ff, 85 C, 3.0 V (3.63 V) and at tt, 27 C, 3.0 V (3.41 V). Both are listed in signoff/pending and described in doc/crossings.rst, with the headroom of every signal-path device; the transformer tolerance set is in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. On the extracted core every row of the specification holds at the four corners. The compression point at ss_hot, which missed at 9.57 dBm in revision 3, reads 10.50 dBm with the tail raised to 42 mA by the hot share, and the output stack holds its ratings 3 dB past compression at every corner now that the supply knee cuts the tail and lifts VBOC above 3.05 V. The tightest margins are the stack's gate-to-drain voltage at ss_cold and ff_cold (3.28 and 3.24 V) and the amplitude balance at ff_cold (0.99 dB in the worst of 20 samples, with the samples' mean and spread unchanged from the previous results). The gain at 1.9 GHz (an own row of 18 dB) stays out of reach. The schematic, which carries no wire capacitance and whose many-finger devices have a larger gate conductance than the drawn fingers in the kit's model card, misses more rows, so every row is judged on the extracted core. At points of the ranges outside the corners a row misses: the lowest gain at ss, 85 C with best-case passives (11.53 dB), and the stack's gate-to-drain voltage 3 dB past compression at ff, 85 C, 3.0 V (3.63 V), at tt, 27 C, 3.0 V (3.41 V) and at tt, 85 C, 3.3 V. Both rows are listed in signoff/pending, and the cases at 3.0 V are described in doc/crossings.rst, with the headroom of every signal-path device; the transformer tolerance set is in doc/xfmr_tolerance.rst, and the design failures and attempts in doc/failures.rst.
 
 CPU time of one run at tt on this project's machine, ngspice on one thread a run, each testbench started with `signoff sim` while seven others ran beside it (balance runs its 20 samples on several cores and gives their sum):
 
