@@ -75,7 +75,7 @@ Operating conditions
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case ones at the fast corner. Mismatch rows take 20 samples with fixed seeds at each corner.
 
-Four conditions inside these ranges fall outside the corners and miss a row (doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.53 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.38 dBm) the output cascodes see 3.63 V from gate to drain and 4.68 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. With typical transistors at 3.0 V and 27 C they see 3.41 V from gate to drain 3 dB past compression, because the knee does not act at 3.0 V. With typical transistors at 3.3 V and 85 C they also exceed the gate rating 3 dB past compression. Drive the input no further than the compression point at the low supply. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
+Four conditions inside these ranges fall outside the corners and miss a row (the three at 3.0 V in doc/crossings.rst). With slow transistors at 3.0 V and 85 C but best-case passives, the lowest gain is 11.53 dB, because the best-case balun loads meet the lowest gm of the balun's fixed bias. With fast transistors at 3.0 V and 85 C, 3 dB past the compression point (11.38 dBm) the output cascodes see 3.63 V from gate to drain and 4.68 V from drain to source, because the hot share raises the tail there as at ss_hot while the fast devices swing further. With typical transistors at 3.0 V and 27 C they see 3.41 V from gate to drain 3 dB past compression, because the knee does not act at 3.0 V. With typical transistors at 3.3 V and 85 C they also exceed the gate rating 3 dB past compression. Drive the input no further than the compression point at the low supply. The gain also follows the reference current; that dependence was measured before revision 4 (at ss_hot the lowest gain was 11.55 dB with 80 uA into IREF, 12.23 dB with 100 uA and 12.04 dB with 120 uA, sparam testbench, extracted core, commit 9313913) and was not rerun.
 
 Bias against supply and temperature
 -----------------------------------
